@@ -1,0 +1,38 @@
+# ----------------------------------------------------------------------------
+# Makefile  tests, sign-off and recorded long runs
+# ----------------------------------------------------------------------------
+
+PYTHON  ?= python3
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+MAIN    := signoff/ook_wake.toml
+
+.PHONY: test pytest signoff stim sens fast pending
+
+# unit tests, then the whole sign-off
+test: pytest signoff
+
+pytest:
+	$(PYTHON) -m pytest -q
+
+signoff: pending
+	@for config in $(CONFIGS); do \
+	    echo "signoff run $$config"; \
+	    start=$$(date +%s); \
+	    signoff run $$config || exit 1; \
+	    echo "wall time of signoff run $$config: $$(( $$(date +%s) - start )) s"; \
+	done
+
+pending:
+	@echo "---- signoff/pending"; cat signoff/pending; echo "----"
+
+# generated stimuli and cases
+stim:
+	$(PYTHON) scripts/packet_stim.py
+	$(PYTHON) tests/cases/make_chip_cases.py
+
+# single benches while designing
+sens:
+	signoff sim $(MAIN) packet_sens --corner tt
+
+fast:
+	signoff sim $(MAIN) packet_fast --corner tt

@@ -1,0 +1,62 @@
+Design failures
+===============
+
+Each note gives what failed, its cause and the fix. Figures are from the
+schematic at the corner named, from the design benches under bench/ run with
+``signoff sim``.
+
+1. M1 gain short of budget on the standard device
+-------------------------------------------------
+
+nfet_01v8 reached an nUT of only about 38.7 mV in weak inversion (m1_taylor,
+tt), which holds the detector conversion gain near 0.52 V/V at 0.65 V on RL,
+under the 0.55 V/V budget before any loss at the gate. M1, its replica and the
+cascodes were moved to nfet_01v8_lvt, which reaches about 35 mV and gives
+0.57 V/V (det_gain, tt).
+
+2. Detector output pole pulled low by the gain stage
+----------------------------------------------------
+
+The bb_amp input pair loads each detector output with about 1.4 pF including
+Miller, which moved the output pole from 260 kHz to 83 kHz with a 1 Mohm RL.
+The detector current was raised from 1.28 to 1.9 uA (RL 0.68 Mohm) and Cf cut
+from 0.26 pF to 32 fF, which gives 190 kHz at tt. Cf must grow again if the
+bb_amp input becomes lighter.
+
+3. Input high-pass misread from a single-ended drive
+----------------------------------------------------
+
+Driving one IF side alone showed a 63 kHz high-pass because the bias diode node
+is not an AC ground. The differential drive of the real source gives the
+designed 90 kHz, so the bench drives both sides in antiphase.
+
+4. Device length beyond the model range
+---------------------------------------
+
+Averager devices drawn at L = 25 to 56 um stopped ngspice with "could not find
+a valid modelname", since the 1.8 V models end at L = 20 um. The long channels
+were rebuilt as series stacks of units of at most 20 um.
+
+5. Self-cascoded lvt mirror out of saturation at ff_hot
+-------------------------------------------------------
+
+The averager mirror, self-cascoded on pfet_01v8_lvt, gave a 47 mV follower
+error at ff_hot in the sensitive range, because at 5 nA and 70 C its diode VSG
+fell to 0.05 to 0.15 V and the diode side left saturation. A plain mirror at
+W/L 0.5 a side keeps the diode VSG above 4 UT.
+
+6. Follower error depending on input level
+------------------------------------------
+
+The averager error grew by 2.7 mV for every 100 mV of input level, because the
+two input devices ran at unequal VDS and the mirror VSD differed between sides.
+NMOS cascodes gated by INM and 20 um mirror units bring it under about 1 mV
+per 100 mV.
+
+7. Averager offset multiplied by its degeneration
+-------------------------------------------------
+
+A tail or mirror current mismatch appears at the averager input multiplied by
+the degeneration, which first gave an offset sigma of about 2.2 mV (10
+samples, tt). Four times the tail area and twice the mirror and input-pair
+areas bring it to 1.1 mV.

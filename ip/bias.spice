@@ -1,0 +1,100 @@
+* ----------------------------------------------------------------------------
+* bias.spice  reference mirror with range and enable switching
+* ----------------------------------------------------------------------------
+
+.subckt bias VDD VSS IBIAS ON ONB FAST FASTB VCAS IDET IBB IAVG ISL
+
+* ---------------------------------------------------------------- reference
+* Four units give the 1:4 mirror. The diode stays on IBIAS in every state, so
+* the reference source always has a path.
+xmn1     IBIAS   IBIAS   VSS     VSS  sky130_fd_pr__nfet_01v8  w=2    l=4    nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmn2     IBIAS   IBIAS   VSS     VSS  sky130_fd_pr__nfet_01v8  w=2    l=4    nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmn3     IBIAS   IBIAS   VSS     VSS  sky130_fd_pr__nfet_01v8  w=2    l=4    nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmn4     IBIAS   IBIAS   VSS     VSS  sky130_fd_pr__nfet_01v8  w=2    l=4    nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* ---------------------------------------------------------------- enable
+* ON low opens the NMOS gate line and pulls it to VSS, and pulls pbias to VDD.
+xsn1     IBIAS   ON      ngate   VSS  sky130_fd_pr__nfet_01v8  w=0.42 l=0.5  nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xsn2     ngate   ONB     VSS     VSS  sky130_fd_pr__nfet_01v8  w=0.42 l=0.5  nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xsp1     pbias   ON      VDD     VDD  sky130_fd_pr__pfet_01v8  w=0.42 l=0.5  nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+
+* ---------------------------------------------------------------- turnaround
+* 0.25 uA sets the PMOS unit (W=2 L=4) that every output copies.
+xmn5     pbias   ngate   VSS     VSS  sky130_fd_pr__nfet_01v8  w=2    l=4    nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmp0     pbias   pbias   VDD     VDD  sky130_fd_pr__pfet_01v8  w=2    l=4    nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* ---------------------------------------------------------------- IDET and IBB
+xmp1     IDET    pbias   VDD     VDD  sky130_fd_pr__pfet_01v8  w=2    l=4    nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmp2     IBB     pbias   VDD     VDD  sky130_fd_pr__pfet_01v8  w=2    l=4    nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* ---------------------------------------------------------------- ISL
+* 0.125 uA in both ranges from two units in series, and 0.25 uA more in the
+* fast range. Range switches sit in the drains, because a gate line switched
+* through a pass device settled too slowly at ss_cold. L=1 keeps their
+* leakage at ff_hot out of the sensitive-range currents.
+xmpsl1   mpsl_1  pbias   VDD     VDD  sky130_fd_pr__pfet_01v8  w=2    l=4    nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmpsl2   ISL     pbias   mpsl_1  VDD  sky130_fd_pr__pfet_01v8  w=2    l=4    nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmp3     slfast  pbias   VDD     VDD  sky130_fd_pr__pfet_01v8  w=2    l=4    nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsp2     ISL     FASTB   slfast  VDD  sky130_fd_pr__pfet_01v8  w=1    l=1    nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* ---------------------------------------------------------------- IAVG
+* 10 nA sensitive from 25 units in series and 100 nA fast from two stacks of
+* five. Stacks of the one unit set both currents, so the 10:1 ratio holds
+* across the corners.
+xmpas1   mpas_1  pbias   VDD     VDD  sky130_fd_pr__pfet_01v8  w=2    l=4    nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmpas2   mpas_2  pbias   mpas_1  VDD  sky130_fd_pr__pfet_01v8  w=2    l=4    nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmpas3   mpas_3  pbias   mpas_2  VDD  sky130_fd_pr__pfet_01v8  w=2    l=4    nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmpas4   mpas_4  pbias   mpas_3  VDD  sky130_fd_pr__pfet_01v8  w=2    l=4    nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmpas5   mpas_5  pbias   mpas_4  VDD  sky130_fd_pr__pfet_01v8  w=2    l=4    nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmpas6   mpas_6  pbias   mpas_5  VDD  sky130_fd_pr__pfet_01v8  w=2    l=4    nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmpas7   mpas_7  pbias   mpas_6  VDD  sky130_fd_pr__pfet_01v8  w=2    l=4    nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmpas8   mpas_8  pbias   mpas_7  VDD  sky130_fd_pr__pfet_01v8  w=2    l=4    nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmpas9   mpas_9  pbias   mpas_8  VDD  sky130_fd_pr__pfet_01v8  w=2    l=4    nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmpas10  mpas_10 pbias   mpas_9  VDD  sky130_fd_pr__pfet_01v8  w=2    l=4    nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmpas11  mpas_11 pbias   mpas_10 VDD  sky130_fd_pr__pfet_01v8  w=2    l=4    nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmpas12  mpas_12 pbias   mpas_11 VDD  sky130_fd_pr__pfet_01v8  w=2    l=4    nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmpas13  mpas_13 pbias   mpas_12 VDD  sky130_fd_pr__pfet_01v8  w=2    l=4    nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmpas14  mpas_14 pbias   mpas_13 VDD  sky130_fd_pr__pfet_01v8  w=2    l=4    nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmpas15  mpas_15 pbias   mpas_14 VDD  sky130_fd_pr__pfet_01v8  w=2    l=4    nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmpas16  mpas_16 pbias   mpas_15 VDD  sky130_fd_pr__pfet_01v8  w=2    l=4    nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmpas17  mpas_17 pbias   mpas_16 VDD  sky130_fd_pr__pfet_01v8  w=2    l=4    nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmpas18  mpas_18 pbias   mpas_17 VDD  sky130_fd_pr__pfet_01v8  w=2    l=4    nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmpas19  mpas_19 pbias   mpas_18 VDD  sky130_fd_pr__pfet_01v8  w=2    l=4    nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmpas20  mpas_20 pbias   mpas_19 VDD  sky130_fd_pr__pfet_01v8  w=2    l=4    nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmpas21  mpas_21 pbias   mpas_20 VDD  sky130_fd_pr__pfet_01v8  w=2    l=4    nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmpas22  mpas_22 pbias   mpas_21 VDD  sky130_fd_pr__pfet_01v8  w=2    l=4    nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmpas23  mpas_23 pbias   mpas_22 VDD  sky130_fd_pr__pfet_01v8  w=2    l=4    nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmpas24  mpas_24 pbias   mpas_23 VDD  sky130_fd_pr__pfet_01v8  w=2    l=4    nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmpas25  avsens  pbias   mpas_24 VDD  sky130_fd_pr__pfet_01v8  w=2    l=4    nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+xmpaf1   mpaf_1  pbias   VDD     VDD  sky130_fd_pr__pfet_01v8  w=2    l=4    nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmpaf2   mpaf_2  pbias   mpaf_1  VDD  sky130_fd_pr__pfet_01v8  w=2    l=4    nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmpaf3   mpaf_3  pbias   mpaf_2  VDD  sky130_fd_pr__pfet_01v8  w=2    l=4    nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmpaf4   mpaf_4  pbias   mpaf_3  VDD  sky130_fd_pr__pfet_01v8  w=2    l=4    nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmpaf5   avfast  pbias   mpaf_4  VDD  sky130_fd_pr__pfet_01v8  w=2    l=4    nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmpag1   mpag_1  pbias   VDD     VDD  sky130_fd_pr__pfet_01v8  w=2    l=4    nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmpag2   mpag_2  pbias   mpag_1  VDD  sky130_fd_pr__pfet_01v8  w=2    l=4    nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmpag3   mpag_3  pbias   mpag_2  VDD  sky130_fd_pr__pfet_01v8  w=2    l=4    nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmpag4   mpag_4  pbias   mpag_3  VDD  sky130_fd_pr__pfet_01v8  w=2    l=4    nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmpag5   avfast  pbias   mpag_4  VDD  sky130_fd_pr__pfet_01v8  w=2    l=4    nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* IAVG range switches
+xsp3     IAVG    FAST    avsens  VDD  sky130_fd_pr__pfet_01v8  w=1    l=1    nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsp4     IAVG    FASTB   avfast  VDD  sky130_fd_pr__pfet_01v8  w=1    l=1    nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* ---------------------------------------------------------------- VCAS
+* 62.5 nA from four units in series. xmv1 is a diode like the detector
+* cascode. xmv2 shares its gate and sits in triode, adding about 0.09 V for
+* the VDS of the device under the cascode.
+xmpvc1   mpvc_1  pbias   VDD     VDD  sky130_fd_pr__pfet_01v8  w=2    l=4    nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmpvc2   mpvc_2  pbias   mpvc_1  VDD  sky130_fd_pr__pfet_01v8  w=2    l=4    nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmpvc3   mpvc_3  pbias   mpvc_2  VDD  sky130_fd_pr__pfet_01v8  w=2    l=4    nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmpvc4   VCAS    pbias   mpvc_3  VDD  sky130_fd_pr__pfet_01v8  w=2    l=4    nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmv1     VCAS    VCAS    vmid    VSS  sky130_fd_pr__nfet_01v8  w=2    l=1    nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmv2     vmid    VCAS    VSS     VSS  sky130_fd_pr__nfet_01v8  w=0.5  l=4    nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+
+* ---------------------------------------------------------------- wire load
+cngate   ngate   VSS     20f    ; wire-load estimate
+cpbias   pbias   VSS     50f    ; wire-load estimate
+
+.ends bias

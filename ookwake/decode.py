@@ -1,0 +1,105 @@
+# ----------------------------------------------------------------------------
+# decode.py  Manchester chip decoder for packet benches
+# ----------------------------------------------------------------------------
+"""Decode the chip stream at CHIP and count bit errors after the preamble.
+
+Bit 1 is sent as a mark chip then a space chip, bit 0 as space then mark.
+The preamble is six alternating bits starting with 1, so its first chip is
+a mark. Chip timing is recovered from the preamble edges; each chip is then
+read over the middle half of its slot.
+"""
+
+import argparse
+import sys
+
+import numpy as np
+
+from . import waveform
+
+PREAMBLE = "101010"
+
+
+def chips_of(bits):
+    return "".join("10" if bit == "1" else "01" for bit in bits)
+
+
+def latency(time, level, start, chip):
+    """Delay of the channel, from the preamble edges after its first mark.
+
+    The preamble changes level only at odd chip boundaries, so each edge is
+    folded onto a grid of two chips and the median is taken.
+    """
+    high = level > 0.5
+    crossing = np.nonzero(high[1:] != high[:-1])[0]
+    edges = time[crossing + 1]
+    window = (edges > start + 2.5 * chip) & (edges < start + len(PREAMBLE) * 2 * chip)
+    if not np.any(window):
+        return None
+    folded = np.mod(edges[window] - start, 2 * chip) - chip
+    return float(np.median(folded))
+
+
+def chip_values(time, level, start, chip, count):
+    """Each chip's share of time above the threshold, or nan past the record."""
+    shares = []
+    for index in range(count):
+        centre = start + (index + 0.5) * chip
+        if centre + chip / 4 > time[-1]:
+            shares.append(np.nan)
+            continue
+        grid = np.linspace(centre - chip / 4, centre + chip / 4, 65)
+        shares.append(float(np.mean(np.interp(grid, time, level) > 0.5)))
+    return shares
+
+
+def decode(time, volts, vdd, start, chip, bits):
+    """(bit_errors, report) for the sent data bits."""
+    level = np.asarray(volts) / vdd
+    report = {"preamble_ok": 0, "latency_us": float("nan")}
+    if time[0] > start or time[-1] < start + chip:
+        raise waveform.WaveformError("the record does not cover the start of the preamble")
+    delay = latency(time, level, start, chip)
+    if delay is None:
+        return len(bits), report
+    report["latency_us"] = delay * 1e6
+    shares = chip_values(time, level, start + delay, chip, 2 * (len(PREAMBLE) + len(bits)))
+    if not shares[0] > 0.5:
+        return len(bits), report
+    report["preamble_ok"] = 1
+    data = shares[2 * len(PREAMBLE):]
+    errors = 0
+    for index, bit in enumerate(bits):
+        first, second = data[2 * index], data[2 * index + 1]
+        if np.isnan(first) or np.isnan(second) or abs(first - 0.5) < 0.25 or abs(second - 0.5) < 0.25:
+            errors += 1
+            continue
+        pair = f"{int(first > 0.5)}{int(second > 0.5)}"
+        errors += pair != chips_of(bit)
+    return errors, report
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
+    parser.add_argument("file", help="wrdata file of time and v(chip)")
+    parser.add_argument("--vdd", type=float, required=True)
+    parser.add_argument("--start-us", type=float, required=True, help="start of the preamble")
+    parser.add_argument("--chip-us", type=float, required=True)
+    parser.add_argument("--bits", required=True, help="the data bits sent after the preamble")
+    args = parser.parse_args(argv)
+    if not set(args.bits) <= {"0", "1"} or not args.bits:
+        parser.error("--bits takes a string of 0 and 1")
+    try:
+        time, signals = waveform.read(args.file)
+        errors, report = decode(time, signals[:, 0], args.vdd, args.start_us * 1e-6, args.chip_us * 1e-6, args.bits)
+    except waveform.WaveformError as error:
+        print(f"Error: {error}", file=sys.stderr)
+        return 2
+    print(f"bit_errors = {errors}")
+    print(f"preamble_ok = {report['preamble_ok']}")
+    if np.isfinite(report["latency_us"]):
+        print(f"latency_us = {report['latency_us']:.4g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,120 @@
+# ----------------------------------------------------------------------------
+# test_decode.py  Manchester chip decoder
+# ----------------------------------------------------------------------------
+
+from pathlib import Path
+
+import pytest
+
+from ookwake import decode
+
+CASES = Path(__file__).parent / "cases"
+ARGS = ["--vdd", "1.8", "--start-us", "100", "--chip-us", "25", "--bits", "1001"]
+PREAMBLE = "100110011001"
+DATA = "10010110"
+
+
+def run(path, capsys, args=ARGS):
+    code = decode.main([str(path), *args])
+    printed = capsys.readouterr().out
+    values = dict(line.split(" = ") for line in printed.splitlines())
+    return code, {name: float(value) for name, value in values.items()}
+
+
+def write_stream(tmp_path, chips, delay_us, chip_us=25.0, rise_us=0.2):
+    rows, level = [(0.0, 0.0)], 0
+    for index, value in enumerate(chips):
+        moment = 100 + delay_us + index * chip_us
+        if int(value) != level:
+            rows += [(moment, 1.8 * level), (moment + rise_us, 1.8 * int(value))]
+            level = int(value)
+    end = 100 + delay_us + len(chips) * chip_us
+    rows += [(end, 1.8 * level), (end + rise_us, 0.0), (end + 200, 0.0)]
+    path = tmp_path / "chip.txt"
+    path.write_text("".join(f"{time * 1e-6:.9e} {volts:.5e}\n" for time, volts in rows))
+    return path
+
+
+# known streams
+
+def test_known_stream_decodes_clean(capsys):
+    code, values = run(CASES / "chips_good.txt", capsys)
+    assert code == 0
+    assert values["bit_errors"] == 0
+    assert values["preamble_ok"] == 1
+    assert values["latency_us"] == pytest.approx(7.5, abs=0.3)
+
+
+def test_garbled_bit_counts_once(capsys):
+    code, values = run(CASES / "chips_garbled_bit.txt", capsys)
+    assert code == 0 and values["bit_errors"] == 1
+
+
+def test_swapped_polarity_fails_every_bit(capsys):
+    code, values = run(CASES / "chips_inverted.txt", capsys)
+    assert code == 0
+    assert values["preamble_ok"] == 0
+    assert values["bit_errors"] == 4
+
+
+def test_wrong_data_bits_are_errors(capsys):
+    args = ARGS[:-1] + ["0110"]
+    code, values = run(CASES / "chips_good.txt", capsys, args)
+    assert values["bit_errors"] == 4
+
+
+@pytest.mark.parametrize("delay_us", [0.0, 5.0, 12.0, 20.0])
+def test_latency_is_recovered(tmp_path, capsys, delay_us):
+    path = write_stream(tmp_path, PREAMBLE + DATA, delay_us)
+    code, values = run(path, capsys)
+    assert values["bit_errors"] == 0
+    assert values["latency_us"] == pytest.approx(delay_us, abs=0.3)
+
+
+def test_twice_the_chip_rate_fails(tmp_path, capsys):
+    path = write_stream(tmp_path, PREAMBLE + DATA, 3.0, chip_us=12.5)
+    code, values = run(path, capsys)
+    assert values["bit_errors"] == 4
+
+
+def test_stream_at_half_the_chip_rate_fails(tmp_path, capsys):
+    path = write_stream(tmp_path, PREAMBLE + DATA, 3.0, chip_us=50.0)
+    code, values = run(path, capsys)
+    assert values["bit_errors"] > 0
+
+
+def test_record_cut_short_counts_missing_bits(tmp_path, capsys):
+    path = write_stream(tmp_path, PREAMBLE + DATA[:4], 3.0)
+    text = path.read_text().splitlines()
+    path.write_text("\n".join(text[:-2]) + "\n")
+    code, values = run(path, capsys)
+    assert code == 0 and values["bit_errors"] == 2
+
+
+def test_stuck_low_output_fails(tmp_path, capsys):
+    path = tmp_path / "chip.txt"
+    path.write_text("0 0\n1e-3 0\n")
+    code, values = run(path, capsys)
+    assert values["bit_errors"] == 4 and values["preamble_ok"] == 0
+
+
+# broken inputs
+
+def test_missing_file_fails(tmp_path, capsys):
+    code = decode.main([str(tmp_path / "absent.txt"), *ARGS])
+    assert code == 2
+    assert "bit_errors" not in capsys.readouterr().out
+
+
+@pytest.mark.parametrize("text", ["", "0 0\n", "time v(chip)\n0 0\n1 1\n", "0 0\n1e-4 nan\n", "0 0 0\n1 1\n", "1e-3 0\n0 0\n"])
+def test_garbled_file_fails(tmp_path, capsys, text):
+    path = tmp_path / "chip.txt"
+    path.write_text(text)
+    assert decode.main([str(path), *ARGS]) == 2
+    assert "bit_errors" not in capsys.readouterr().out
+
+
+def test_record_starting_after_preamble_fails(tmp_path, capsys):
+    path = tmp_path / "chip.txt"
+    path.write_text("2e-4 0\n1e-3 0\n")
+    assert decode.main([str(path), *ARGS]) == 2
