@@ -6,7 +6,7 @@ PYTHON  ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 MAIN    := signoff/ook_wake.toml
 
-.PHONY: test pytest signoff stim sens fast pending
+.PHONY: test pytest signoff stim sens fast pending offset-packets sens-direct
 
 # unit tests, then the whole sign-off
 test: pytest signoff
@@ -36,3 +36,13 @@ sens:
 
 fast:
 	signoff sim $(MAIN) packet_fast --corner tt
+
+# recorded long runs
+offset-packets:
+	for corner in ss_cold ff_hot; do \
+	    signoff sim $(MAIN) packet_fast_offset --corner $$corner --at det_offset=0.02,-0.02 \
+	        --out build/records/offset_$$corner || exit 1; \
+	done
+
+sens-direct:
+	signoff sim $(MAIN) packet_sens_direct --corner tt --out build/records/sens_direct

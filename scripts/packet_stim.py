@@ -18,6 +18,7 @@ PACKETS = {
     # name: (preamble start in s, chip time in s)
     "packet_fast": (1.02e-3, 25e-6),
     "packet_sens": (1.52e-3, 250e-6),
+    "packet_sens_direct": (6.02e-3, 250e-6),
 }
 
 

@@ -1,0 +1,56 @@
+Records of long runs
+====================
+
+These runs are too long or too many for CI and are make targets. Each was
+run once with ``signoff sim`` on the schematic (no block is drawn yet) on
+2026-12-24, on the design of the first whole-chain commit. They are run
+again whenever the circuit moves.
+
+1. Fast packets with a detector offset
+--------------------------------------
+
+``make offset-packets`` runs packet_fast_offset, the fast packet at 20 mV
+with a static offset of +20 mV and -20 mV put on dp - dn by a skew current
+into the detector outputs. That is the 3 sigma budget of the detector
+mismatch. The table gives bit errors and the rest level of bbp at the start
+of the preamble.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Offset (mV)
+     - Bit errors
+     - bbp at preamble (V)
+   * - ss_cold
+     - +20
+     - 0
+     - 0.949
+   * - ss_cold
+     - -20
+     - 0
+     - 1.253
+   * - ff_hot
+     - +20
+     - 0
+     - 1.421
+   * - ff_hot
+     - -20
+     - 0
+     - 1.618
+
+2. Sensitive packet after a direct start
+----------------------------------------
+
+``make sens-direct`` runs packet_sens_direct at tt. EN rises with RANGE low
+and the preamble starts 6.0 ms later. All four data bits decoded with no
+error, and thr was 1.1 mV above bbp at the preamble (decoder latency
+22.8 us).
+
+3. Fast packet at 10 mV
+-----------------------
+
+The stretch row fast_packet_10mv was run on the schematic at tt, ss_cold and
+ff_hot with ``signoff sim``. Each decoded all four bits with no error. The
+row is about the detector and gain stage extracted, which are not drawn yet,
+so this is a schematic figure only.

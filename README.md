@@ -1,0 +1,78 @@
+# OOK wake-up detection channel
+
+Analog IP for the detection channel of a low-power wake-up receiver on SKY130
+at 1.8 V. It takes a 20 mV differential IF burst (1 to 10 MHz, Manchester OOK
+at 2 kb/s or 20 kb/s) from the mixer and delivers a CMOS chip stream at CHIP,
+drawing 5.4 uA in the sensitive range. Every block is a hand-written SPICE
+subcircuit at transistor level; the control logic is sky130_fd_sc_hd cells.
+
+```
+ IFP --|Cc|--+                                            +-----------+
+             +--> sq_det --> dp, dn --> bb_amp --> bbp --+->| +         |
+ IFN --|Cc|--+    M1a, M1b, replica,    MIM bank   |      |  slicer   |--> sout --> ook_ctrl --> CHIP
+                  cascodes, RL, Cf      by range   +--> avg_ota --> thr --| -  (hyst.) |
+                                                                    +-----------+
+ IBIAS --> bias --> IDET, IBB, IAVG, ISL, VCAS          EN, RANGE --> ook_ctrl --> ON, FAST and complements
+```
+
+## Results
+
+The table gives the figures of the specification rows. Every figure is from
+the schematic (no block is drawn yet), from `signoff sim` runs of each bench
+at the corner named, on 2026-12-24.
+
+| Row | Limit | tt | ss_cold | ff_hot | Status |
+|---|---|---|---|---|---|
+| fast_packet, bit errors at 20 mV | 0 | 0 | 0 | 0 | met |
+| sens_packet_tt, bit errors at 20 mV | 0 | 0 | | | met |
+| fast_packet_10mv (stretch, extracted), bit errors | 0 | 0 | 0 | 0 | schematic only |
+| square_law, Gc(40 mV) / Gc(20 mV) | 1.7 to 2.3 | 2.020 | 2.024 | 2.016 | met |
+| if_flatness, Gc(10 MHz) / Gc(1 MHz) (extracted) | +-3 dB | 0.03 dB | 0.01 dB | 0.08 dB | schematic only |
+| bw_fast, -3 dB | >= 30 kHz | 61.7 kHz | 52.9 kHz | 73.9 kHz | met |
+| bw_sens, -3 dB | 3 to 10 kHz | 5.25 kHz | 4.35 kHz | 6.44 kHz | met |
+| snr_sens (.noise estimate) | >= 20 dB | 44.7 dB | 46.8 dB | 41.4 dB | met |
+| slicer_offset, sigma of 30 samples | <= 10 % of step | 2.07 % | | | met |
+| avg_pm_sens | >= 60 deg | 89.1 | 89.3 | 88.9 | met |
+| avg_pm_fast | >= 60 deg | 88.6 | 88.9 | 88.2 | met |
+| idd_sens | <= 12 uA | 5.42 uA | | | met |
+| idd_fast | <= 30 uA | 6.86 uA | | | met |
+| model_gain | +-2 dB | | | | model not built |
+| ctrl_bench, ctrl_reset | 0 | | | | bench not built |
+| ctrl_route, ctrl_slack_slow, ctrl_slack_fast | 0, >= 0 ns | | | | flow not built |
+
+The detector conversion gain at 20 mV is 0.575 V/V at tt, 0.715 V/V at
+ss_cold and 0.420 V/V at ff_hot (det_gain). Open items, with their reasons,
+are listed in signoff/pending.
+
+## Commands
+
+The sensitive packet at typical, about three minutes:
+
+    make sens
+
+The tests, which run pytest and then `signoff run` whole on every
+configuration in signoff/ (CI runs this through .ci/run):
+
+    make test
+
+## Tools
+
+The project needs `signoff`, the sign-off command installed on the machine
+(`signoff help`). Only a run whose last line is SIGNOFF PASS is signed off.
+It also needs ngspice 45, the SKY130 PDK under $PDK_ROOT, GNU make, and
+Python 3.11 with numpy, scipy and pytest, which .ci/run installs.
+
+The wall time of the whole signoff run is printed by `make test`.
+
+## Contents
+
+| Folder | What it holds |
+|---|---|
+| ip/ | one subcircuit a block, and the top cell ook_wake |
+| rtl/ | ook_ctrl in SystemVerilog |
+| bench/ | ngspice decks, one a bench, and their generated stimuli |
+| ookwake/ | chip decoder and waveform reader used by the packet benches |
+| signoff/ | sign-off configuration, the locked rows and the pending list |
+| scripts/ | generator of the packet stimuli |
+| tests/ | pytest cases, case files and planted faults |
+| doc/ | datasheet, design review, design failures and records of long runs |
