@@ -5,7 +5,8 @@ offset  residual slicer offset, one mismatch sample
 * The blocks are wired as in the top cell, with a sweep source in series
 * between bbp and the slicer input, so the slicer sees the bb_amp output
 * resistance. The decision centre in sweep volts is the whole residual
-* (averager offset plus slicer offset). One sample takes about X s.
+* (averager offset plus slicer offset). One sample takes about 6 s of CPU
+* at tt (30 samples in 3.2 CPU-minutes).
 
 * supply, reference and control, fast range
 vhalf  half  0     {vdd/2}

@@ -78,8 +78,10 @@ both ranges.
 4. Characteristics
 ------------------
 
-The figures below are from the schematic, from ``signoff sim`` runs of each
-bench on 2026-12-24. No block is drawn, so no figure is extracted yet.
+The figures below are from the schematic, from the benches named, run with
+``signoff sim`` on 2026-12-24 and again in the whole ``signoff run`` of
+commit 3c3b017, which gave the same row figures. No block is drawn, so no
+figure is extracted yet.
 
 .. list-table::
    :header-rows: 1

@@ -114,4 +114,6 @@ signoff/pending.
        start, and for the quick start RANGE high for at least 0.75 ms before
        it falls, with the preamble 0.5 ms after that.
      - packet_sens_direct, a sensitive packet 6.0 ms after a direct start
-       (recorded make target ``make sens-direct``).
+       (recorded make target ``make sens-direct``). The case itself was
+       simulated once at tt with the preamble at 1.5 ms and lost every bit
+       (records of long runs, section 2).

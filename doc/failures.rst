@@ -60,3 +60,47 @@ A tail or mirror current mismatch appears at the averager input multiplied by
 the degeneration, which first gave an offset sigma of about 2.2 mV (10
 samples, tt). Four times the tail area and twice the mirror and input-pair
 areas bring it to 1.1 mV.
+
+8. DC sweep of the slicer on the unstable branch
+------------------------------------------------
+
+A DC sweep through the hysteresis window reported a hysteresis of -5 mV in
+the hsa compatibility mode that the benches run in, because the solution
+followed the unstable branch of the latch. The trip points are taken from
+slow transient ramps (20 to 40 mV/ms) in slicer_dc and offset instead.
+
+9. Range switches in the gate lines settling too slowly
+-------------------------------------------------------
+
+Switching the PMOS gate line of the averager current through minimum pass
+devices left IAVG at 0.45 nA instead of 10 nA 60 us after ON at ss_cold. The
+range switches were moved into the drains of the mirror outputs.
+
+10. Switch leakage doubling the sensitive averager current
+----------------------------------------------------------
+
+Range switches at L = 0.15 um leaked about 10 nA at ff_hot, which doubled the
+sensitive IAVG to 21 nA. The drain switches are L = 1 um and the enable
+switches L = 0.5 um.
+
+11. Stacked diodes giving too high a cascode bias
+-------------------------------------------------
+
+Two diode-connected nfet_01v8 in series gave VCAS of 0.94 V, about 0.47 V
+each at any width or with lvt devices. VCAS comes from a diode and a triode
+device on one gate instead, which gives 0.600 V at tt.
+
+12. Hysteresis following the range current
+------------------------------------------
+
+With the slicer input pair at W/L = 1 the pair ran in moderate inversion and
+the hysteresis moved with ISL. The pair was widened to W/L = 6, in weak
+inversion, which makes the hysteresis independent of the range.
+
+13. Slow slicer edge drawing current in the logic
+-------------------------------------------------
+
+With the mirror stage driving OUT directly the edge took 0.36 us at ff_hot,
+and the and2 input of ook_ctrl drew peaks up to 47 uA. Two inverters starved
+from both rails by copies of ISL now sharpen the edge, and the and2 peak is
+about 0.1 uA.

@@ -47,6 +47,11 @@ and the preamble starts 6.0 ms later. All four data bits decoded with no
 error, and thr was 1.1 mV above bbp at the preamble (decoder latency
 22.8 us).
 
+The same direct start with the preamble at 1.5 ms, as in packet_sens, was
+run once from a scratch copy of the deck at tt. thr was still 84 mV above
+bbp at the preamble, the first preamble mark chip was low and all four data
+bits were lost, which is why the direct start has its own warm-up.
+
 3. Fast packet at 10 mV
 -----------------------
 

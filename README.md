@@ -18,8 +18,9 @@ subcircuit at transistor level; the control logic is sky130_fd_sc_hd cells.
 ## Results
 
 The table gives the figures of the specification rows. Every figure is from
-the schematic (no block is drawn yet), from `signoff sim` runs of each bench
-at the corner named, on 2026-12-24.
+the schematic (no block is drawn yet), from the whole `signoff run` that
+.ci/run made on a clean clone of commit 3c3b017 on 2026-12-24 (verdict
+SIGNOFF OPEN: every failing row is a part still listed in signoff/pending).
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
@@ -62,7 +63,8 @@ The project needs `signoff`, the sign-off command installed on the machine
 It also needs ngspice 45, the SKY130 PDK under $PDK_ROOT, GNU make, and
 Python 3.11 with numpy, scipy and pytest, which .ci/run installs.
 
-The wall time of the whole signoff run is printed by `make test`.
+The wall time of the whole signoff run is printed by `make test`. On the
+8-core machine of the run above it was 159 s, pytest and installs aside.
 
 ## Contents
 
