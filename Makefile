@@ -6,7 +6,7 @@ PYTHON  ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 MAIN    := signoff/ook_wake.toml
 
-.PHONY: test pytest signoff stim sens fast pending offset-packets sens-direct
+.PHONY: test pytest signoff stim sens fast pending offset-packets sens-direct strong-packets
 
 # unit tests, then the whole sign-off
 test: pytest signoff
@@ -46,3 +46,6 @@ offset-packets:
 
 sens-direct:
 	signoff sim $(MAIN) packet_sens_direct --corner tt --out build/records/sens_direct
+
+strong-packets:
+	signoff sim $(MAIN) packet_fast --corner ss_cold --at amp=0.04,0.3 --out build/records/strong_ss_cold

@@ -50,12 +50,14 @@ signoff/pending.
      - bbp reaches VDD in a strong mark, where an NMOS pair on plain pfet
        loads leaves saturation and CHIP sticks.
      - blocks a row
-     - avg_ota and slicer input range [VDD - 0.55 V, VDD] at ss_cold and
-       beyond. avg_ota has cascoded NMOS inputs on a PMOS mirror, the slicer
-       an NMOS pair on pfet_01v8_lvt loads.
+     - avg_ota and slicer input range [VDD - 0.55 V, VDD] at ss_cold.
+       avg_ota has cascoded NMOS inputs on a PMOS mirror, the slicer an
+       NMOS pair on pfet_01v8_lvt loads.
      - avg_dc and slicer_dc sweep the input level to VDD at ss_cold, ff_hot
-       and ff at 70 C and 1.62 V (design benches). Packets at 40 mV and
-       300 mV at ss_cold are to come as a recorded make target.
+       and ff at 70 C and 1.62 V (design benches). The slicer works to VDD.
+       The averager follows within 5 mV only to VDD - 0.14 V, which is
+       listed in signoff/pending. Packets at 40 mV and 300 mV at ss_cold
+       decode clean (recorded make target ``make strong-packets``).
    * - 5
      - A RANGE change moved the rest level of bbp by about 0.29 V and doubled
        its gain, so the first packet after the change was lost.
@@ -100,8 +102,9 @@ signoff/pending.
      - degrades margin
      - The 3 sigma offset at dp - dn is budgeted at about 20 mV. M1a and M1b
        are eight units each and the replica sixteen (sigma 5.0 mV over ten
-       samples). bb_amp keeps 94% of its gain at 20 mV of input offset, and
-       the averager and slicer work from VDD - 0.75 V.
+       samples, schematic, det_offset at tt). bb_amp keeps 94% of its gain
+       at 20 mV of input offset (schematic, bb_ac at tt), and the averager
+       and slicer work from VDD - 0.75 V.
      - bb_ac prints gain and rest level with 20 mV of input offset.
        packet_fast_offset at ss_cold and ff_hot with +20 mV and -20 mV
        (recorded make target ``make offset-packets``).

@@ -52,7 +52,15 @@ run once from a scratch copy of the deck at tt. thr was still 84 mV above
 bbp at the preamble, the first preamble mark chip was low and all four data
 bits were lost, which is why the direct start has its own warm-up.
 
-3. Fast packet at 10 mV
+3. Strong fast packets at ss_cold
+---------------------------------
+
+``make strong-packets`` runs packet_fast at ss_cold with 40 mV and 300 mV.
+At 300 mV bbp is driven up to VDD in every mark, past the range in which
+the averager follows within 5 mV (VDD - 0.14 V). Both decoded all four bits
+with no error, at latencies of 3.8 us and 2.6 us.
+
+4. Fast packet at 10 mV
 -----------------------
 
 The stretch row fast_packet_10mv was run on the schematic at tt, ss_cold and
