@@ -6,7 +6,7 @@ PYTHON  ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 MAIN    := signoff/ook_wake.toml
 
-.PHONY: test pytest signoff stim sens fast pending offset-packets sens-direct strong-packets
+.PHONY: test pytest signoff stim sens fast pending offset-packets sens-direct strong-packets offset-ff-hot
 
 # unit tests, then the whole sign-off
 test: pytest signoff
@@ -49,3 +49,6 @@ sens-direct:
 
 strong-packets:
 	signoff sim $(MAIN) packet_fast --corner ss_cold --at amp=0.04,0.3 --out build/records/strong_ss_cold
+
+offset-ff-hot:
+	signoff sim $(MAIN) offset --corner ff_hot --out build/records/offset_ff_hot

@@ -75,7 +75,8 @@ signoff/pending.
      - Hysteresis 4 to 6 mV total at tt, residual offset sigma aimed at
        3 mV.
      - slicer_dc prints the hysteresis at each corner. The offset bench at
-       ff_hot as a make target, the model bench printing hysteresis over
+       ff_hot gives a sigma of 3.2% of the step (recorded make target
+       ``make offset-ff-hot``). The model bench printing hysteresis over
        step and the .noise run at ss_cold in the fast range are to come.
    * - 7
      - avg_ota at 0.1 uA cannot give 1 ms on an on-chip capacitor, heavy

@@ -60,7 +60,15 @@ At 300 mV bbp is driven up to VDD in every mark, past the range in which
 the averager follows within 5 mV (VDD - 0.14 V). Both decoded all four bits
 with no error, at latencies of 3.8 us and 2.6 us.
 
-4. Fast packet at 10 mV
+4. Residual offset at ff_hot
+----------------------------
+
+``make offset-ff-hot`` runs the 30-sample offset bench at ff_hot, where the
+step is smallest. The residual offset sigma was 3.22% of the step (1.49 mV
+on steps of 39 to 51 mV), and the hysteresis ranged from 3.0 to 7.8 mV over
+the samples.
+
+5. Fast packet at 10 mV
 -----------------------
 
 The stretch row fast_packet_10mv was run on the schematic at tt, ss_cold and
