@@ -6,7 +6,7 @@ PYTHON  ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 MAIN    := signoff/ook_wake.toml
 
-.PHONY: test pytest signoff stim sens fast pending offset-packets sens-direct strong-packets offset-ff-hot
+.PHONY: test pytest signoff stim sens fast pending offset-packets sens-direct strong-packets offset-ff-hot noise-fast
 
 # unit tests, then the whole sign-off
 test: pytest signoff
@@ -52,3 +52,6 @@ strong-packets:
 
 offset-ff-hot:
 	signoff sim $(MAIN) offset --corner ff_hot --out build/records/offset_ff_hot
+
+noise-fast:
+	signoff sim $(MAIN) snr --corner ss_cold --at fast=1 --out build/records/noise_fast_ss_cold

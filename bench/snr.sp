@@ -10,12 +10,13 @@ snr  sensitive-range SNR at the slicer input, .noise estimate
 
 .param amp  = 20m
 .param fif  = 1meg
+.param fast = 0
 
 * supply, reference and control
 vdd    vdd   0     {vdd}
 ibias  vdd   ibias 1u
 ven    en    0     {vdd}
-vrange range 0     0
+vrange range 0     {vdd*fast}
 
 * IF on from 300 us, through 1 kohm each side
 venv   env   0     pwl(0 0 300u 0 301u 1)

@@ -68,7 +68,17 @@ step is smallest. The residual offset sigma was 3.22% of the step (1.49 mV
 on steps of 39 to 51 mV), and the hysteresis ranged from 3.0 to 7.8 mV over
 the samples.
 
-5. Fast packet at 10 mV
+5. Noise at the slicer input in the fast range
+----------------------------------------------
+
+``make noise-fast`` runs the snr bench at ss_cold with RANGE high. The rms
+noise of bbp - thr integrated from 1 Hz to the 52.8 kHz bandwidth is
+1.42 mV (.noise estimate, schematic) on a step of 100.8 mV. The smallest
+hysteresis at ss_cold is 4.36 mV (slicer_dc), 3.1 times that noise, short
+of the factor of 4 that the plan asks for. The shortfall is listed in
+signoff/pending.
+
+6. Fast packet at 10 mV
 -----------------------
 
 The stretch row fast_packet_10mv was run on the schematic at tt, ss_cold and
