@@ -6,7 +6,7 @@ PYTHON  ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 MAIN    := signoff/ook_wake.toml
 
-.PHONY: test pytest signoff stim sens fast pending offset-packets sens-direct strong-packets offset-ff-hot noise-fast
+.PHONY: test pytest signoff stim sens fast pending offset-packets sens-direct strong-packets offset-ff-hot noise-fast plots
 
 # unit tests, then the whole sign-off
 test: pytest signoff
@@ -55,3 +55,9 @@ offset-ff-hot:
 
 noise-fast:
 	signoff sim $(MAIN) snr --corner ss_cold --at fast=1 --out build/records/noise_fast_ss_cold
+
+# datasheet curves (needs matplotlib)
+plots:
+	signoff sim $(MAIN) packet_fast --corner tt --out build/plots/packet_fast
+	signoff sim $(MAIN) bb_ac --corner tt --out build/plots/bb_ac
+	$(PYTHON) scripts/plot_datasheet.py

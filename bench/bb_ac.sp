@@ -45,6 +45,7 @@ let vb = mag(v(xdut.bbp))
 let ref = vb[0]
 let gain = mag(v(xdut.bbp)-v(xdut.bbn))[0]/mag(v(xdut.dp)-v(xdut.dn))[0]
 set gain_fast = "$&gain"
+wrdata response_fast.txt vb
 meas ac f3db_hz when vb=ref/sqrt(2) fall=1
 if f3db_hz > 0
   let khz = f3db_hz/1e3
@@ -65,6 +66,7 @@ let vb = mag(v(xdut.bbp))
 let ref = vb[0]
 let gain = mag(v(xdut.bbp)-v(xdut.bbn))[0]/mag(v(xdut.dp)-v(xdut.dn))[0]
 set gain_sens = "$&gain"
+wrdata response_sens.txt vb
 meas ac f3db_hz when vb=ref/sqrt(2) fall=1
 if f3db_hz > 0
   let khz = f3db_hz/1e3

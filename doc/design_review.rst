@@ -4,7 +4,8 @@ Design review
 The plan was reviewed before design work by reviewers who had only the
 specification and the plan, working concrete cases by hand. A second
 reading of the plan and the specification added two cases (items 9 and 10);
-each of those was then simulated on the first-cut schematic. The table
+each of those was then simulated on the first-cut schematic. Item 11 was
+found in the first-cut simulations. The table
 below gives each finding, its severity, the fix and what covers it. A
 covering run marked "to come" does not exist yet and stands in
 signoff/pending.
@@ -123,3 +124,15 @@ signoff/pending.
        (recorded make target ``make sens-direct``). The case itself was
        simulated once at tt with the preamble at 1.5 ms and lost every bit
        (records of long runs, section 2).
+   * - 11
+     - With no signal, thr settles onto the rest level of bbp, inside the
+       hysteresis window. Whether CHIP idles low, high or follows noise is
+       set by the residual offset of each part. Over 30 mismatch samples at
+       tt the upward trip point ran from -0.05 mV to 7.7 mV about rest, and
+       the fast-range noise is 1.42 mV rms at ss_cold, so idle CHIP can
+       toggle before a packet.
+     - degrades margin
+     - None yet. A built-in threshold offset would hold CHIP low at rest at
+       the cost of step margin at ff_hot. The choice waits for the model's
+       bit-error and false-chip rates, and stands in signoff/pending.
+     - The offset bench prints both trip points a sample (trip_up, trip_dn).
