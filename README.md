@@ -19,7 +19,7 @@ subcircuit at transistor level; the control logic is sky130_fd_sc_hd cells.
 
 The table gives the figures of the specification rows. Every figure is from
 the schematic (no block is drawn yet), from the whole `signoff run` that
-.ci/run made on a clean clone of commit 3c3b017 on 2026-12-24 (verdict
+.ci/run made on a clean clone of commit 69c5094 on 2026-12-24 (verdict
 SIGNOFF OPEN: every failing row is a part still listed in signoff/pending).
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
@@ -64,7 +64,7 @@ It also needs ngspice 45, the SKY130 PDK under $PDK_ROOT, GNU make, and
 Python 3.11 with numpy, scipy and pytest, which .ci/run installs.
 
 The wall time of the whole signoff run is printed by `make test`. On the
-8-core machine of the run above it was 159 s, pytest and installs aside.
+8-core machine of the run above it was 174 s, pytest and installs aside.
 
 ## Contents
 
