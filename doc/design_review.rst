@@ -8,7 +8,10 @@ each of those was then simulated on the first-cut schematic. Item 11 was
 found in the first-cut simulations. The table
 below gives each finding, its severity, the fix and what covers it. A
 covering run marked "to come" does not exist yet and stands in
-signoff/pending.
+signoff/pending. The figures in the failing-case column of rows 1 to 10 are
+the review's hand calculations. All other figures are from the schematic,
+from the bench runs named beside them (``signoff sim`` on 2026-12-24, and
+the CI signoff run of commit 69c5094 for the row benches).
 
 .. list-table::
    :header-rows: 1

@@ -104,3 +104,13 @@ With the mirror stage driving OUT directly the edge took 0.36 us at ff_hot,
 and the and2 input of ook_ctrl drew peaks up to 47 uA. Two inverters starved
 from both rails by copies of ISL now sharpen the edge, and the and2 peak is
 about 0.1 uA.
+
+14. Sensitive packet lost after a direct sensitive start
+--------------------------------------------------------
+
+With EN rising while RANGE was low and the preamble 1.5 ms later, thr was
+still 84 mV above bbp at the preamble and all four data bits were lost
+(scratch copy of packet_sens_direct, tt). The averager falls from VDD on the
+sensitive tail current alone, so it needs about 6 ms. The datasheet now
+gives a 6.0 ms warm-up for this start beside the quick start, and
+packet_sens_direct decodes clean with the preamble 6.0 ms after EN.
