@@ -6,7 +6,8 @@ PYTHON  ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 MAIN    := signoff/ook_wake.toml
 
-.PHONY: test pytest signoff stim sens fast pending offset-packets sens-direct strong-packets offset-ff-hot noise-fast plots
+.PHONY: test pytest signoff gds stim sens fast pending offset-packets sens-direct strong-packets offset-ff-hot noise-fast plots \
+        crossings sequences idle-mismatch seq-thr-rail seq-range seq-en-drop sens-corners fast-long fast-mismatch
 
 # unit tests, then the whole sign-off
 test: pytest signoff
@@ -24,6 +25,14 @@ signoff: pending
 
 pending:
 	@echo "---- signoff/pending"; cat signoff/pending; echo "----"
+
+# drawn cells: kit units from Magic, then the gdstk script
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+gds:
+	mkdir -p build/gds/units
+	cd build/gds/units && magic -dnull -noconsole -rcfile $(MAGICRC) ../../../layout/units.tcl > magic.log
+	$(PYTHON) layout/draw.py
 
 # generated stimuli and cases
 stim:
@@ -51,10 +60,52 @@ strong-packets:
 	signoff sim $(MAIN) packet_fast --corner ss_cold --at amp=0.04,0.3 --out build/records/strong_ss_cold
 
 offset-ff-hot:
-	signoff sim $(MAIN) offset --corner ff_hot --out build/records/offset_ff_hot
+	signoff sim $(MAIN) offset --corner ff_hot --out build/records/offset_mc_ff_hot
 
 noise-fast:
 	signoff sim $(MAIN) snr --corner ss_cold --at fast=1 --out build/records/noise_fast_ss_cold
+
+# crossed corners, each block's shortest benches, outside CI
+CROSSINGS := ff_70c_1v62 ss_0c_1v98 tt_0c tt_70c ss_rc_low ff_rc_high
+BLOCK_BENCHES := det_gain bb_ac avg_dc stab slicer_dc offset bias_op idd
+
+crossings:
+	for corner in $(CROSSINGS); do \
+	    for bench in $(BLOCK_BENCHES); do \
+	        signoff sim bench/crossings.toml $$bench --corner $$corner \
+	            --out build/records/crossings/$$corner/$$bench || exit 1; \
+	    done; \
+	done
+
+# sequences on the whole channel
+sequences: seq-thr-rail seq-range seq-en-drop sens-corners fast-long fast-mismatch
+
+idle-mismatch:
+	signoff sim $(MAIN) idle --corner tt --samples 5 --out build/records/idle_mismatch
+
+seq-thr-rail:
+	signoff sim $(MAIN) seq_thr_rail --corner tt --at thr_level=0,1 --out build/records/thr_rail
+
+seq-range:
+	signoff sim $(MAIN) seq_range_to_sens --corner tt --out build/records/range_to_sens
+	signoff sim $(MAIN) seq_range_to_fast --corner tt --out build/records/range_to_fast
+
+seq-en-drop:
+	signoff sim $(MAIN) seq_en_drop --corner tt --out build/records/en_drop
+
+sens-corners:
+	for corner in ss_cold ff_hot; do \
+	    signoff sim $(MAIN) packet_sens --corner $$corner --out build/records/sens_$$corner || exit 1; \
+	done
+
+fast-long:
+	signoff sim $(MAIN) packet_fast_long --corner tt --out build/records/fast_long
+
+fast-mismatch:
+	for corner in ss_cold ff_hot; do \
+	    signoff sim $(MAIN) packet_fast --corner $$corner --samples 5 \
+	        --out build/records/fast_mismatch_$$corner || exit 1; \
+	done
 
 # datasheet curves (needs matplotlib)
 plots:

@@ -8,20 +8,21 @@ avg_dc follower error over the input range
 * ----------------------------------------------------------------------------
 * supply, bias and input
 * ----------------------------------------------------------------------------
-* Ideal sources stand for the bias block (IAVG), for ook_ctrl (ON, ONB) and
+* Ideal sources stand for the bias block (IAVG, IAVO), for ook_ctrl (ON, ONB) and
 * for bbp, which is driven through the bb_amp load.
 vdd    vdd   0     {vdd}
 von    on    0     {vdd}
 vonb   onb   0     0
 iavg   vdd   iavg  {10n+90n*fast}
+iavo   vdd   iavo  50n
 vbbp   bbpsrc 0    {vdd-0.49}
 rbbp   bbpsrc bbp  1meg
 
 * The inner figures cover [VDD - 0.75, VDD - 0.15], below the top band
-* where the pair and the output mirror run out of headroom.
+* where the output pull-up runs into triode.
 
 * device under test as a follower
-xavg   vdd 0 bbp thr thr iavg on onb  avg_ota
+xavg   vdd 0 bbp thr thr iavg iavo on onb  avg_ota
 cslc   thr   0     20f
 
 .control
@@ -43,6 +44,8 @@ foreach range 1 0
   op
   let rest_error = (v(thr)-v(bbp))*1e3
   set rest_$range = "$&rest_error"
+  let supply = -i(vdd)*1e9
+  set supply_$range = "$&supply"
   dc vbbp $bottom $top 0.005
   let error = abs(v(thr)-v(bbp))*1e3
   meas dc worst_075 max error
@@ -55,6 +58,8 @@ end
 
 echo "rest_error_fast_mv = $rest_1"
 echo "rest_error_sens_mv = $rest_0"
+echo "idd_fast_na = $supply_1"
+echo "idd_sens_na = $supply_0"
 echo "error_055_fast_mv = $w055_1"
 echo "error_055_sens_mv = $w055_0"
 echo "error_075_fast_mv = $w075_1"

@@ -18,17 +18,19 @@ vfast  fast   0     pulse(0 {vdd} 100u 10n 10n 100u 1)
 vfastb fastb  0     pulse({vdd} 0 100u 10n 10n 100u 1)
 
 * ---------------------------------------------------------------- device
-xdut   vbias 0 ibias on onb fast fastb vcas idet ibb iavg isl bias
+xdut   vbias 0 ibias on onb fast fastb vcas idet ibb iavg iavo isl bias
 
 * ---------------------------------------------------------------- loads
 vmdet  idet   ldet  0
 vmbb   ibb    lbb   0
 vmavg  iavg   lavg  0
+vmavo  iavo   lavo  0
 vmsl   isl    lsl   0
 * The ISL load copies the slicer's own diode.
 xldet  ldet   ldet  0 0 sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xlbb   lbb    lbb   0 0 sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xlavg  lavg   lavg  0 0 sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xlavo  lavo   lavo  0 0 sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xlsl   lsl    lsl   0 0 sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 .control
@@ -38,6 +40,7 @@ tran 20n 300u 0 0.5u
 meas tran idet_sens  avg i(vmdet) from=80u  to=95u
 meas tran ibb_sens   avg i(vmbb)  from=80u  to=95u
 meas tran iavg_sens  avg i(vmavg) from=80u  to=95u
+meas tran iavo_sens  avg i(vmavo) from=80u  to=95u
 meas tran isl_sens   avg i(vmsl)  from=80u  to=95u
 meas tran vcas_sens  avg v(vcas)  from=80u  to=95u
 meas tran ivdd_sens  avg i(vbias) from=80u  to=95u
@@ -46,6 +49,7 @@ meas tran ivdd_sens  avg i(vbias) from=80u  to=95u
 meas tran idet_fast  avg i(vmdet) from=180u to=195u
 meas tran ibb_fast   avg i(vmbb)  from=180u to=195u
 meas tran iavg_fast  avg i(vmavg) from=180u to=195u
+meas tran iavo_fast  avg i(vmavo) from=180u to=195u
 meas tran isl_fast   avg i(vmsl)  from=180u to=195u
 meas tran vcas_fast  avg v(vcas)  from=180u to=195u
 meas tran ivdd_fast  avg i(vbias) from=180u to=195u
@@ -56,6 +60,7 @@ meas tran ivdd_fast  avg i(vbias) from=180u to=195u
 meas tran idet_off   avg i(vmdet) from=280u to=300u
 meas tran ibb_off    avg i(vmbb)  from=280u to=300u
 meas tran iavg_off   avg i(vmavg) from=280u to=300u
+meas tran iavo_off   avg i(vmavo) from=280u to=300u
 meas tran isl_off    avg i(vmsl)  from=280u to=300u
 meas tran ivdd_off   avg i(vbias) from=280u to=300u
 
@@ -69,24 +74,28 @@ meas tran t_vcas when v(vcas)=0.5     rise=1 from=20u
 let idet_sens_ua  = idet_sens * 1e6
 let ibb_sens_ua   = ibb_sens * 1e6
 let iavg_sens_na  = iavg_sens * 1e9
+let iavo_sens_na  = iavo_sens * 1e9
 let isl_sens_ua   = isl_sens * 1e6
 let branch_sens_ua = -ivdd_sens * 1e6
 let idet_fast_ua  = idet_fast * 1e6
 let ibb_fast_ua   = ibb_fast * 1e6
 let iavg_fast_na  = iavg_fast * 1e9
+let iavo_fast_na  = iavo_fast * 1e9
 let isl_fast_ua   = isl_fast * 1e6
 let branch_fast_ua = -ivdd_fast * 1e6
-let off_max_na    = max(max(idet_off, ibb_off), max(iavg_off, isl_off)) * 1e9
+let off_max_na    = max(max(max(idet_off, ibb_off), max(iavg_off, isl_off)), iavo_off) * 1e9
 let branch_off_na = -ivdd_off * 1e9
 echo "idet_sens_ua = $&idet_sens_ua"
 echo "ibb_sens_ua = $&ibb_sens_ua"
 echo "iavg_sens_na = $&iavg_sens_na"
+echo "iavo_sens_na = $&iavo_sens_na"
 echo "isl_sens_ua = $&isl_sens_ua"
 echo "vcas_sens_v = $&vcas_sens"
 echo "branch_sens_ua = $&branch_sens_ua"
 echo "idet_fast_ua = $&idet_fast_ua"
 echo "ibb_fast_ua = $&ibb_fast_ua"
 echo "iavg_fast_na = $&iavg_fast_na"
+echo "iavo_fast_na = $&iavo_fast_na"
 echo "isl_fast_ua = $&isl_fast_ua"
 echo "vcas_fast_v = $&vcas_fast"
 echo "branch_fast_ua = $&branch_fast_ua"

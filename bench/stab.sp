@@ -16,7 +16,7 @@ vrange range 0     {vdd*fast}
 vbbp   bbpsrc 0    {vdd-0.49}
 rbbp   bbpsrc bbp  1meg
 
-xbias  vdd 0 ibias on onb fst fstb vcas idet ibb iavg isl  bias
+xbias  vdd 0 ibias on onb fst fstb vcas idet ibb iavg iavo isl  bias
 xctrl  vdd 0 en range sout chip on onb fst fstb           ook_ctrl
 cload  chip  0     0.5p
 
@@ -33,7 +33,7 @@ vcm    cm    0     {vdd/2}
 * ----------------------------------------------------------------------------
 * The loop is broken at INM. The inductor closes it at DC, so the operating
 * point is kept, and the capacitor carries the test signal above a few mHz.
-xavg   vdd 0 bbp inm thr iavg on onb  avg_ota
+xavg   vdd 0 bbp inm thr iavg iavo on onb  avg_ota
 lbrk   thr   inm   1e12
 cbrk   inm   test  1e3
 vtest  test  0     dc 0 ac 1

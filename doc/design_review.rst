@@ -5,13 +5,16 @@ The plan was reviewed before design work by reviewers who had only the
 specification and the plan, working concrete cases by hand. A second
 reading of the plan and the specification added two cases (items 9 and 10);
 each of those was then simulated on the first-cut schematic. Item 11 was
-found in the first-cut simulations. The table
-below gives each finding, its severity, the fix and what covers it. A
-covering run marked "to come" does not exist yet and stands in
-signoff/pending. The figures in the failing-case column of rows 1 to 10 are
-the review's hand calculations. All other figures are from the schematic,
-from the bench runs named beside them (``signoff sim`` on 2026-12-24, and
-the CI signoff run of commit 69c5094 for the row benches).
+found in the first-cut simulations. Rows 12 to 20 were found in the runs
+that closed the corners, the sequences and the drawn cells, and in the
+review of the two-stage averager that replaced the single-stage one. The
+table below gives each finding, its severity, the fix and what covers it.
+The figures in the failing-case column of rows 1 to 10 are the review's
+hand calculations. All other figures come from the bench runs named beside
+them, made with ``signoff sim`` on 2026-12-24 and 2026-12-25 with sq_det and
+bb_amp extracted and the other blocks as schematic, unless a row says
+otherwise. Records of long runs are make targets, whose results are in the
+records of runs.
 
 .. list-table::
    :header-rows: 1
@@ -30,8 +33,9 @@ the CI signoff run of commit 69c5094 for the row benches).
      - Gc = (RL/4)(g_m2 + g_ds2 c1^2 + x11 c1) v. Gc budget of 0.55 V/V
        at tt and 0.35 V/V at ff_hot. bb_amp differential gain 12 to 16.
      - det_gain at all three corners prints gc_20mv beside gc_hand (signoff
-       run, rows square_law and if_flatness). The model test of an
-       exponential pair in antiphase is to come with the model.
+       run, rows square_law and if_flatness). The model's test of an
+       exponential pair in antiphase (tests/test_model.py) holds the
+       formula to the Bessel shift of the tied pair.
    * - 2
      - The sign through the chain was not fixed. Wired by name, every bit
        inverts and the alternating preamble hides it.
@@ -48,20 +52,20 @@ the CI signoff run of commit 69c5094 for the row benches).
      - avg_ota ties thr to bbp (at VDD) while EN is low, ook_ctrl holds CHIP
        low while EN is low, packet benches start from EN low with no initial
        condition and honour the warm-up.
-     - packet_fast at every corner and packet_sens at tt (signoff run). The
-       make target with thr forced to each rail before EN is to come.
+     - packet_fast at every corner and packet_sens at tt (signoff run).
+       ``make seq-thr-rail`` holds thr at each rail until EN rises (row 13).
    * - 4
      - bbp reaches VDD in a strong mark, where an NMOS pair on plain pfet
        loads leaves saturation and CHIP sticks.
      - blocks a row
      - avg_ota and slicer input range [VDD - 0.55 V, VDD] at ss_cold.
-       avg_ota has cascoded NMOS inputs on a PMOS mirror, the slicer an
-       NMOS pair on pfet_01v8_lvt loads.
+       avg_ota is a two-stage follower whose NMOS common-source output
+       reaches the rail, the slicer an NMOS pair on pfet_01v8_lvt loads.
      - avg_dc and slicer_dc sweep the input level to VDD at ss_cold, ff_hot
-       and ff at 70 C and 1.62 V (design benches). The slicer works to VDD.
-       The averager follows within 5 mV only to VDD - 0.14 V, which is
-       listed in signoff/pending. Packets at 40 mV and 300 mV at ss_cold
-       decode clean (recorded make target ``make strong-packets``).
+       and at the crossed corners (``make crossings``). The slicer works to
+       VDD, and the averager follows within 3.8 mV over the whole range at
+       tt, ss_cold and ff_hot (avg_dc). Packets at 40 mV and 300 mV at
+       ss_cold are a recorded make target (``make strong-packets``).
    * - 5
      - A RANGE change moved the rest level of bbp by about 0.29 V and doubled
        its gain, so the first packet after the change was lost.
@@ -69,8 +73,9 @@ the CI signoff run of commit 69c5094 for the row benches).
      - bb_amp tail and loads equal in both ranges, only the MIM bank
        switches.
      - bb_ac prints rest level and gain in each range (equal to four
-       digits). packet_sens includes the fast-to-sensitive change. The make
-       target toggling RANGE one chip before a preamble is to come.
+       digits). packet_sens includes the fast-to-sensitive change.
+       ``make seq-range`` toggles RANGE one chip before a preamble in both
+       directions.
    * - 6
      - The step spreads about 3.3:1 over the corners and 4:1 from 20 to
        10 mV while hysteresis and offset are fixed in volts, a yield hole
@@ -79,19 +84,22 @@ the CI signoff run of commit 69c5094 for the row benches).
      - Hysteresis 4 to 6 mV total at tt, residual offset sigma aimed at
        3 mV.
      - slicer_dc prints the hysteresis at each corner. The offset bench at
-       ff_hot gives a sigma of 3.2% of the step (recorded make target
-       ``make offset-ff-hot``). The .noise run at ss_cold in the fast range
-       gives 1.42 mV rms, so the hysteresis is only 3.1 times the noise
-       (``make noise-fast``, listed in signoff/pending). The model bench
-       printing hysteresis over step is to come.
+       ff_hot is a recorded make target (``make offset-ff-hot``). The
+       hysteresis was cut to 3.08 mV at ss_cold to fit the idle offset and
+       the 10 mV stretch packet (row 11), 2.3 times the 1.32 mV rms
+       fast-range noise (``make noise-fast``), so the plan's factor of 4 is
+       listed in signoff/pending. The model bench prints hysteresis over
+       step in each range.
    * - 7
      - avg_ota at 0.1 uA cannot give 1 ms on an on-chip capacitor, heavy
        degeneration multiplies the mirror offset and a plain pair slews.
      - blocks a row
-     - Degeneration of about 4, one shared MIM of 30 pF, tau switched by the
-       tail current (10 nA and 100 nA), PMOS mirror units of 100 um2.
+     - Degeneration of about 4, one shared MIM of 29 pF, tau switched by the
+       tail current (10 nA and 100 nA). The two-stage rebuild keeps these
+       and places the MIM as the Miller capacitor (rows 15 to 17).
      - stab in both ranges at every corner and the 30-sample offset bench
-       (signoff run). Area is to come with the datasheet's layout figures.
+       (signoff run). The averager is not drawn, and its area is estimated
+       in the datasheet.
    * - 8
      - The offset bench as first written needed about 10 tau a sample,
        which pushes CI past its limit.
@@ -135,7 +143,87 @@ the CI signoff run of commit 69c5094 for the row benches).
        the fast-range noise is 1.42 mV rms at ss_cold, so idle CHIP can
        toggle before a packet.
      - degrades margin
-     - None yet. A built-in threshold offset would hold CHIP low at rest at
-       the cost of step margin at ff_hot. The choice waits for the model's
-       bit-error and false-chip rates, and stands in signoff/pending.
-     - The offset bench prints both trip points a sample (trip_up, trip_dn).
+     - A resistor (RS, 6.2 kohm) in the source of the slicer's INP device
+       and a 4 % narrower INP device place both trip points above thr, so
+       CHIP rests low. The offset scales with ISL and follows the resistor
+       corner.
+     - idle at every corner in both ranges, noise injected to match .noise
+       (rows idle_edges_fast, idle_edges_sens, idle_high_fast,
+       idle_high_sens, all 0). With five mismatch samples at tt, four gave
+       no edge in either range, and one failed the bench's settling check in
+       the sensitive range (records of runs).
+   * - 12
+     - The decoder counted only bit decisions, so a packet with extra CHIP
+       edges inside a chip passed.
+     - degrades margin
+     - ookwake.decode prints the count of edges away from a chip boundary
+       (glitches).
+     - tests/test_decode.py (clean stream 0, one planted pulse 1, a pulse in
+       the preamble counted, garbled file fails). Rows packet_fast_glitches
+       (every corner), sens_glitches_tt and fast_10mv_glitches (stretch).
+   * - 13
+     - With thr held at VSS until EN rose, as a supply that ramps with EN
+       high leaves it, the single-stage averager stayed at 0.143 V and lost
+       every bit, because INM low turned its INM-gated cascodes off.
+     - blocks a row
+     - The two-stage averager has no INM-gated cascode and pulls thr up from
+       VSS.
+     - ``make seq-thr-rail`` (thr at VSS and at VDD before EN, tt).
+   * - 14
+     - The MIM units of the kit's generator are at most 30 um, so the
+       detector's Cc (120 um a side) and the averager's 35 um units could
+       not be drawn as written.
+     - blocks layout
+     - Cc is 16 units of 30 um a side, the averager capacitor 16 units of
+       30 um.
+     - signoff/sq_det.toml (drc, lvs, pex) and det_gain with sq_det
+       extracted.
+   * - 15
+     - The two-stage averager as first built took its output-stage bias from
+       IAVG, so a range change moved its internal node by about 80 mV and
+       thr stepped 75 mV below bbp for about 3 ms.
+     - blocks a row
+     - A range-independent bias, IAVO, for the output stage.
+     - idle (its settling check) and packet_sens at tt, ``make seq-range``.
+   * - 16
+     - The fold of the two-stage averager doubled its offset sigma to
+       2.5 mV, and one of five mismatch samples chattered at idle.
+     - degrades margin
+     - Twice the area in the three mirrors of the fold, 1.87 mV.
+     - offset at tt (slicer_offset) and idle with five samples at tt.
+   * - 17
+     - With the output stage at IAVG/2 the Miller zero of the two-stage
+       averager sat near five times the crossover, and thr stepped against
+       bbp, one glitch in packet_fast at tt.
+     - degrades margin
+     - Output stage at 200 nA on short units.
+     - stab at every corner (phase margin 80 to 84 deg) and the glitch rows.
+   * - 18
+     - The idle offset, the 10 mV stretch packet at ff_hot and a hysteresis
+       of 4 times the noise cannot all hold, because the first two bound the
+       upward trip point at ff_hot to between about 5.8 and 5.9 mV.
+     - degrades margin
+     - The idle rows and the 10 mV packet are kept, the hysteresis is
+       3.08 mV at ss_cold.
+     - slicer_dc, idle, packet_fast_10mv at every corner; hysteresis_noise
+       is listed in signoff/pending.
+   * - 19
+     - Magic extracts about 0.6 fF per um of MIM perimeter between the two
+       plates as wiring, on top of the kit model's own perimeter term, so the
+       extracted cells may carry that capacitance twice.
+     - degrades margin
+     - None. It lowers the extracted bandwidths by 5 to 10 % and every row
+       still holds, so the extracted figures are kept as the conservative
+       ones.
+     - bb_alone and det_alone, schematic against extracted, and bb_ac with
+       both cells extracted.
+   * - 20
+     - With a strong or offset fast packet at ss_cold, the first preamble
+       mark ends about a quarter chip late, because bbp falls from its
+       largest step onto a threshold still at the space level. The decoder
+       counts that edge as a glitch, although every bit decodes.
+     - degrades margin
+     - None yet. Every bit decodes, and the later edges lie on their
+       boundaries. Listed in signoff/pending.
+     - ``make strong-packets``, ``make offset-packets`` and
+       ``make fast-mismatch`` at ss_cold (records of runs, section 3).

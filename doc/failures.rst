@@ -114,3 +114,97 @@ still 84 mV above bbp at the preamble and all four data bits were lost
 sensitive tail current alone, so it needs about 6 ms. The datasheet now
 gives a 6.0 ms warm-up for this start beside the quick start, and
 packet_sens_direct decodes clean with the preamble 6.0 ms after EN.
+
+15. Averager input range short of the rail
+------------------------------------------
+
+The single-stage averager followed within 5 mV only up to VDD - 0.14 V and
+was 43 to 62 mV off with INP at VDD (avg_dc at tt, ss_cold and ff_hot),
+because its output mirror and the INM-gated cascodes ran out of VDS. It was
+rebuilt as a two-stage follower in four recorded attempts (avg_dc, stab,
+offset and packet_fast at the corners named, schematic).
+
+- Cascodes gated by INM in a two-stage version latched with OUT at 0 V at
+  ss_cold and ff_hot in the fast range, because INM low turned them off, and
+  a wide short output PMOS leaked 27 mV of error at ff_hot sensitive. The
+  cascodes were gated by INP and the output PMOS made long.
+- With a PMOS output the error at the top was 8.8 to 18.7 mV in the fast
+  range, because X had to fall far enough to take the INP-side cascode and
+  pair out of VDS. The signal is now folded down to a node near VSS that
+  drives an NMOS common-source output with a PMOS pull-up.
+- The folded version met the range but its offset sigma was 3.52 mV
+  (4.90 % of the step at tt), from three weak-inversion mirrors in the path.
+  Doubling the area of the PMOS diodes, their copies and the fold mirror
+  gave 2.48 mV (3.21 %).
+- With the output stage at IAVG/2 the Miller right-half-plane zero sat near
+  five times the crossover. thr dipped 11 mV as bbp rose and the first
+  preamble chip ended 8.5 us late, one glitch at tt. The output stage runs at
+  2 IAVG on short units, which removes the glitch and gives 83 to 85 degrees
+  of phase margin.
+
+The averager now follows within 3.5 mV over [VDD - 0.55 V, VDD] in both
+ranges at all three corners. It draws 0.58 uA fast and 0.06 uA sensitive,
+over the plan's allowance of 0.2 and 0.05 uA, and its offset sigma is
+2.5 mV where the old one gave 1.1 mV.
+
+16. Balance capacitor plate narrower than the metal-4 rule
+----------------------------------------------------------
+
+The first DRC run of bb_amp failed m4.1, because the unit array cut 2 um
+off each side of the metal-4 tab, which left 0.11 um on the 4.5 um balance
+capacitor. The cut is now a quarter of the plate width, at most 2 um.
+
+17. Averager held near VSS after a start with thr low
+-----------------------------------------------------
+
+With thr held at VSS until EN rose, the single-stage averager never pulled
+thr up: thr was 0.143 V at the preamble 1 ms later and all four data bits
+were lost (seq_thr_rail at tt with thr_level 0, the averager of note 15
+swapped back into a scratch copy). INM low turned off both INM-gated
+cascodes, so neither branch of the mirror could charge OUT. A supply that
+rises with EN already high starts the channel this way. The two-stage
+averager of note 15 recovers, and the same run decodes clean.
+
+18. Threshold step at a range change in the two-stage averager
+--------------------------------------------------------------
+
+With the output stage biased from IAVG, thr fell about 75 mV below bbp
+within 30 us of RANGE falling and took about 3 ms to recover (idle at tt,
+schematic). The stage current fell tenfold with IAVG, X moved by about
+80 mV, and the Miller capacitor carried that step onto thr. CHIP went high
+as if a mark were present, and a sensitive preamble 0.5 ms after the
+change would have been lost. The output stage now runs from its own
+range-independent current, IAVO (50 nA from the bias block, 200 nA in the
+stage), which costs 0.29 uA in the sensitive range. The same idle run then
+shows no step beyond the bench's 0.5 mV settling check.
+
+19. Averager offset doubled by the fold
+---------------------------------------
+
+The two-stage averager carries the signal through three weak-inversion
+mirrors, and its offset sigma rose from 1.1 mV to 2.5 mV (offset, 30
+samples at tt). One of five mismatch samples then chattered at idle in the
+fast range (idle with five samples at tt, 4 edges), because bbp rested
+2.5 mV above thr. The PMOS diodes, their copies and the fold mirror were
+doubled in area, which gives 1.87 mV, and the output NMOS was doubled with
+them so that X still rests at the fold diode level in the fast range.
+
+20. Idle CHIP high after RANGE falls
+------------------------------------
+
+The first idle fix put the INP device of the slicer on a 7 um res_high_po
+segment (RS), so that both trip points lie above thr at rest. The offset is
+ISL times RS, only 1.2 mV in the sensitive range against a 7 mV hysteresis,
+so after thr dipped at the range change CHIP rose and stayed high, 83 % of
+the window at tt (idle, schematic, with the averager of note 18 before its
+fix). A second version with the INP device at W = 23.1 um, an offset that
+does not scale with ISL, and the cross pair at 17.2 um met idle but lost a
+bit of packet_fast_10mv at ff_hot, because the fast upward trip point
+(6.32 mV) was too high for a 10 mV mark. RS at 6 um kept both with the
+first two-stage averager, but after the averager area was doubled (note 19)
+the 10 mV packet lost one bit at ff_hot, and with the output NMOS at half
+length two bits. RS at 5.5 um (6.2 kohm) restores it, with no idle edge at
+any corner in either range (idle, packet_fast_10mv, schematic with sq_det
+and bb_amp extracted). The price is the hysteresis, which falls to 3.52,
+3.08 and 2.28 mV at tt, ss_cold and ff_hot (slicer_dc), and the 10 mV packet
+at ff_hot still shows two stray CHIP pulses (fast_10mv_glitches).

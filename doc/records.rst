@@ -1,87 +1,254 @@
 Records of long runs
 ====================
 
-These runs are too long or too many for CI and are make targets. Each was
-run once with ``signoff sim`` on the schematic (no block is drawn yet) on
-2026-12-24, on the design of the first whole-chain commit. They are run
-again whenever the circuit moves.
+These runs are too long or too many for CI and are make targets, each a
+``signoff sim`` run whose output goes under build/records/. All were run on
+2026-12-25 on the design of this commit, with sq_det and bb_amp extracted
+(``make gds`` first) and the averager, slicer, bias and logic as schematic.
+They are run again whenever the circuit moves. A packet counts as decoded
+when the decoder reports no bit error and a high first preamble chip.
 
-1. Fast packets with a detector offset
---------------------------------------
+1. Sequences on the whole channel
+---------------------------------
+
+The sequences run at tt unless the table says otherwise. Their results are
+given in the following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Make target
+     - Sequence
+     - Bit errors
+     - Glitches
+     - Notes
+   * - ``seq-thr-rail``
+     - thr held at VSS until EN rises, then a fast packet
+     - 0
+     - 0
+     - thr 1.3065 V against bbp 1.3062 V at the preamble
+   * - ``seq-thr-rail``
+     - thr held at VDD until EN rises, then a fast packet
+     - 0
+     - 0
+     - as above
+   * - ``seq-range``
+     - fast to sensitive, RANGE falls one 250 us chip before the preamble
+     - 0
+     - 0
+     - thr 29 mV above bbp at the preamble, latency 24.9 us
+   * - ``seq-range``
+     - sensitive to fast, RANGE rises one 25 us chip before the preamble
+     - 0
+     - 0
+     - latency 5.5 us
+   * - ``seq-en-drop``
+     - EN low for 100 us inside the data of a fast packet, second packet
+       0.95 ms after EN returns
+     - 0
+     - 0
+     - CHIP at most 4.7 nV while EN is low, second packet decoded
+   * - ``fast-long``
+     - fast packet of 12 data bits (110010101110)
+     - 0
+     - 0
+     -
+   * - ``sens-corners``
+     - sensitive packet at ss_cold
+     - 0
+     - 0
+     - latency 30.3 us
+   * - ``sens-corners``
+     - sensitive packet at ff_hot
+     - 0
+     - 0
+     - latency 25.3 us
+   * - ``fast-mismatch``
+     - fast packet, five mismatch samples at ss_cold
+     - 0
+     - 0 to 1
+     - one sample shows one stray edge (section 3)
+   * - ``fast-mismatch``
+     - fast packet, five mismatch samples at ff_hot
+     - 0
+     - 0
+     -
+
+With the single-stage averager, the first of these sequences failed: thr
+stayed at 0.143 V after it had been held at VSS and all four bits were lost
+(design failures, note 17). The two-stage averager recovers from either
+rail.
+
+2. Idle channel with mismatch
+-----------------------------
+
+``make idle-mismatch`` runs the idle bench at tt with five mismatch
+samples, noise injected to match .noise in each range. Four samples gave no
+CHIP edge and CHIP low throughout in both ranges, with bbp - thr at rest
+between -1.3 and 1.5 mV in the fast range. The fifth gave no edge in the
+fast range, but in the sensitive range thr - bbp still moved by 0.72 mV
+across the window, so the bench's settling check stopped it and its
+sensitive figures were not judged. This is a listed miss in signoff/pending.
+
+3. Fast packets with a detector offset and strong fast packets
+--------------------------------------------------------------
 
 ``make offset-packets`` runs packet_fast_offset, the fast packet at 20 mV
 with a static offset of +20 mV and -20 mV put on dp - dn by a skew current
-into the detector outputs. That is the 3 sigma budget of the detector
-mismatch. The table gives bit errors and the rest level of bbp at the start
-of the preamble.
+into the detector outputs, the 3 sigma budget of the detector mismatch.
+``make strong-packets`` runs packet_fast at ss_cold with 40 mV and 300 mV.
+The following table gives the results.
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
-     - Offset (mV)
+     - Case
      - Bit errors
+     - Glitches
      - bbp at preamble (V)
    * - ss_cold
-     - +20
+     - offset +20 mV
      - 0
+     - 1
      - 0.949
    * - ss_cold
-     - -20
+     - offset -20 mV
+     - 0
      - 0
      - 1.253
    * - ff_hot
-     - +20
+     - offset +20 mV
+     - 0
      - 0
      - 1.421
    * - ff_hot
-     - -20
+     - offset -20 mV
+     - 0
      - 0
      - 1.618
+   * - ss_cold
+     - 40 mV
+     - 0
+     - 1
+     - 1.101
+   * - ss_cold
+     - 300 mV
+     - 0
+     - 1
+     - 1.101
 
-2. Sensitive packet after a direct start
-----------------------------------------
-
-``make sens-direct`` runs packet_sens_direct at tt. EN rises with RANGE low
-and the preamble starts 6.0 ms later. All four data bits decoded with no
-error, and thr was 1.1 mV above bbp at the preamble (decoder latency
-22.8 us).
-
-The same direct start with the preamble at 1.5 ms, as in packet_sens, was
-run once from a scratch copy of the deck at tt. thr was still 84 mV above
-bbp at the preamble, the first preamble mark chip was low and all four data
-bits were lost, which is why the direct start has its own warm-up.
-
-3. Strong fast packets at ss_cold
----------------------------------
-
-``make strong-packets`` runs packet_fast at ss_cold with 40 mV and 300 mV.
-At 300 mV bbp is driven up to VDD in every mark, past the range in which
-the averager follows within 5 mV (VDD - 0.14 V). Both decoded all four bits
-with no error, at latencies of 3.8 us and 2.6 us.
+Every packet decoded. The glitches at ss_cold are one late edge each, not
+a pulse: the first preamble mark ends about a quarter chip late (6 to 7 us
+at 40 mV and 300 mV), because bbp has to fall from its largest step onto a
+threshold that still rests at the space level. Every later edge lies within
+a few microseconds of its chip boundary. The decoder counts an edge more
+than a quarter chip from its boundary as a glitch, so these cases are
+listed misses in signoff/pending. The same late first mark gives the one
+glitch of the mismatch sample at ss_cold in section 1.
 
 4. Residual offset at ff_hot
 ----------------------------
 
 ``make offset-ff-hot`` runs the 30-sample offset bench at ff_hot, where the
-step is smallest. The residual offset sigma was 3.22% of the step (1.49 mV
-on steps of 39 to 51 mV), and the hysteresis ranged from 3.0 to 7.8 mV over
-the samples.
+step is smallest. The residual offset sigma was 4.58 % of the step (steps
+of 40 to 55 mV), and the hysteresis ranged from 1.0 to 5.3 mV over the
+samples.
 
 5. Noise at the slicer input in the fast range
 ----------------------------------------------
 
 ``make noise-fast`` runs the snr bench at ss_cold with RANGE high. The rms
-noise of bbp - thr integrated from 1 Hz to the 52.8 kHz bandwidth is
-1.42 mV (.noise estimate, schematic) on a step of 100.8 mV. The smallest
-hysteresis at ss_cold is 4.36 mV (slicer_dc), 3.1 times that noise, short
-of the factor of 4 that the plan asks for. The shortfall is listed in
-signoff/pending.
+noise of bbp - thr integrated from 1 Hz to the 38.3 kHz bandwidth is
+1.32 mV (.noise estimate) on a step of 100.8 mV. The smallest hysteresis at
+ss_cold is 3.08 mV (slicer_dc), 2.3 times that noise, short of the factor
+of 4 that the plan asks for, which is listed in signoff/pending.
 
-6. Fast packet at 10 mV
------------------------
+6. Sensitive packet after a direct start
+----------------------------------------
 
-The stretch row fast_packet_10mv was run on the schematic at tt, ss_cold and
-ff_hot with ``signoff sim``. Each decoded all four bits with no error. The
-row is about the detector and gain stage extracted, which are not drawn yet,
-so this is a schematic figure only.
+``make sens-direct`` runs packet_sens_direct at tt. EN rises with RANGE low
+and the preamble starts 6.0 ms later. All four data bits decoded with no
+error and no glitch, with thr 3.2 mV above bbp at the preamble (decoder
+latency 26.8 us).
+
+7. Crossed corners
+------------------
+
+``make crossings`` runs the block benches det_gain, bb_ac, avg_dc, stab,
+slicer_dc, offset (30 samples), bias_op and idd once at each crossing that
+the specification's ranges allow, from bench/crossings.toml. Every row that
+these benches carry was met at every crossing. The next table gives the
+main figures (averager error is the worst over [VDD - 0.55 V, VDD] in
+either range, phase margin the smaller of the two ranges).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Gc at 20 mV (V/V)
+     - Flatness (dB)
+     - BW fast, sens (kHz)
+     - Averager error (mV)
+     - Phase margin (deg)
+     - Smallest hysteresis (mV)
+     - Offset (% of step)
+     - IDD sens, fast (uA)
+   * - ff, 70 C, 1.62 V
+     - 0.488
+     - 0.03
+     - 42.8, 4.58
+     - 3.71
+     - 80.6
+     - 2.24
+     - 3.58
+     - 5.85, 7.37
+   * - ss, 0 C, 1.98 V
+     - 0.641
+     - 0.03
+     - 47.1, 5.11
+     - 3.06
+     - 81.5
+     - 3.24
+     - 2.50
+     - 5.76, 7.17
+   * - tt, 0 C
+     - 0.658
+     - 0.03
+     - 45.6, 4.96
+     - 2.95
+     - 81.1
+     - 3.28
+     - 2.31
+     - 5.71, 7.03
+   * - tt, 70 C
+     - 0.474
+     - 0.03
+     - 44.4, 4.72
+     - 3.69
+     - 81.0
+     - 3.56
+     - 3.86
+     - 5.89, 7.42
+   * - ss, 0 C, 1.62 V, R and C low
+     - 0.520
+     - 0.08
+     - 59.2, 6.58
+     - 3.06
+     - 80.6
+     - 3.04
+     - 3.61
+     - 5.57, 6.84
+   * - ff, 70 C, 1.98 V, R and C high
+     - 0.577
+     - 0.01
+     - 35.0, 3.67
+     - 3.69
+     - 81.4
+     - 2.28
+     - 2.65
+     - 6.01, 7.63
+
+The ratio Gc(40 mV)/Gc(20 mV) lay between 2.016 and 2.023 and VCAS between
+0.548 and 0.643 V. The narrowest margin is the sensitive bandwidth with
+high resistors and capacitors at ff (3.67 kHz against the 3 kHz floor).

@@ -1,8 +1,8 @@
 * ----------------------------------------------------------------------------
-* avg_ota.spice  degenerated subthreshold OTA-C threshold averager
+* avg_ota.spice  degenerated two-stage subthreshold threshold averager
 * ----------------------------------------------------------------------------
 
-.subckt avg_ota VDD VSS INP INM OUT IAVG ON ONB
+.subckt avg_ota VDD VSS INP INM OUT IAVG IAVO ON ONB
 
 * ----------------------------------------------------------------------------
 * tail mirror
@@ -31,8 +31,8 @@ xmtm3  SM    IAVG  VSS   VSS  sky130_fd_pr__nfet_01v8 w=5 l=20 nf=1 ad=1.45 as=1
 * ----------------------------------------------------------------------------
 * input pair
 * ----------------------------------------------------------------------------
-* Narrow long units raise VGS above the lvt mirror VSG, so the pair stays
-* saturated to within about 0.15 V of VDD.
+* Narrow long units raise VGS above the VSG of the load diodes, so the pair
+* keeps its VDS with INP at VDD.
 xmip0  CA    INP   SP    VSS  sky130_fd_pr__nfet_01v8 w=2 l=16 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmip1  CA    INP   SP    VSS  sky130_fd_pr__nfet_01v8 w=2 l=16 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmip2  CA    INP   SP    VSS  sky130_fd_pr__nfet_01v8 w=2 l=16 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -41,11 +41,6 @@ xmim0  CB    INM   SM    VSS  sky130_fd_pr__nfet_01v8 w=2 l=16 nf=1 ad=0.58 as=0
 xmim1  CB    INM   SM    VSS  sky130_fd_pr__nfet_01v8 w=2 l=16 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmim2  CB    INM   SM    VSS  sky130_fd_pr__nfet_01v8 w=2 l=16 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmim3  CB    INM   SM    VSS  sky130_fd_pr__nfet_01v8 w=2 l=16 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-
-* Cascodes gated by INM hold both input drains at INM - VGS, so the pair
-* sees equal VDS at every input level and the follower error stays flat.
-xmna   DA    INM   CA    VSS  sky130_fd_pr__nfet_01v8_lvt w=16 l=2 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xmnb   OUT   INM   CB    VSS  sky130_fd_pr__nfet_01v8_lvt w=16 l=2 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
 * ----------------------------------------------------------------------------
 * degeneration
@@ -65,56 +60,160 @@ xmsp   SP    INP   SMID  VSS  sky130_fd_pr__nfet_01v8 w=1.33 l=14 nf=1 ad=0.386 
 xmsm   SMID  INM   SM    VSS  sky130_fd_pr__nfet_01v8 w=1.33 l=14 nf=1 ad=0.386 as=0.386 pd=3.24 ps=3.24
 
 * ----------------------------------------------------------------------------
-* output mirror
+* load diodes and copies
 * ----------------------------------------------------------------------------
-* Eight lvt units of 100 um2 a side, four strings of two. The W/L of 0.5 a
-* side keeps the diode VSG above 4 UT at 5 nA and 70 C, where a wider mirror
-* leaves saturation, and below the input VGS at 50 nA and 0 C.
-xmpa0a PA0   DA    VDD   VDD  sky130_fd_pr__pfet_01v8_lvt w=5 l=20 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xmpa0b DA    DA    PA0   VDD  sky130_fd_pr__pfet_01v8_lvt w=5 l=20 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xmpa1a PA1   DA    VDD   VDD  sky130_fd_pr__pfet_01v8_lvt w=5 l=20 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xmpa1b DA    DA    PA1   VDD  sky130_fd_pr__pfet_01v8_lvt w=5 l=20 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xmpa2a PA2   DA    VDD   VDD  sky130_fd_pr__pfet_01v8_lvt w=5 l=20 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xmpa2b DA    DA    PA2   VDD  sky130_fd_pr__pfet_01v8_lvt w=5 l=20 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xmpa3a PA3   DA    VDD   VDD  sky130_fd_pr__pfet_01v8_lvt w=5 l=20 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xmpa3b DA    DA    PA3   VDD  sky130_fd_pr__pfet_01v8_lvt w=5 l=20 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xmpo0a PO0   DA    VDD   VDD  sky130_fd_pr__pfet_01v8_lvt w=5 l=20 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xmpo0b OUT   DA    PO0   VDD  sky130_fd_pr__pfet_01v8_lvt w=5 l=20 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xmpo1a PO1   DA    VDD   VDD  sky130_fd_pr__pfet_01v8_lvt w=5 l=20 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xmpo1b OUT   DA    PO1   VDD  sky130_fd_pr__pfet_01v8_lvt w=5 l=20 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xmpo2a PO2   DA    VDD   VDD  sky130_fd_pr__pfet_01v8_lvt w=5 l=20 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xmpo2b OUT   DA    PO2   VDD  sky130_fd_pr__pfet_01v8_lvt w=5 l=20 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xmpo3a PO3   DA    VDD   VDD  sky130_fd_pr__pfet_01v8_lvt w=5 l=20 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xmpo3b OUT   DA    PO3   VDD  sky130_fd_pr__pfet_01v8_lvt w=5 l=20 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+* The pair drains sit on PMOS diodes and the signal is folded down to X, far
+* from VDD. W/L of 4 a side keeps the diode VSG low enough for the pair VDS
+* at ss_cold. Three weak-inversion mirrors carry the signal, so each has
+* 1600 um2 a side for an offset sigma near 1.9 mV.
+xmpa0  CA    CA    VDD   VDD  sky130_fd_pr__pfet_01v8_lvt w=10 l=20 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xmpa1  CA    CA    VDD   VDD  sky130_fd_pr__pfet_01v8_lvt w=10 l=20 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xmpa2  CA    CA    VDD   VDD  sky130_fd_pr__pfet_01v8_lvt w=10 l=20 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xmpa3  CA    CA    VDD   VDD  sky130_fd_pr__pfet_01v8_lvt w=10 l=20 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xmpa4  CA    CA    VDD   VDD  sky130_fd_pr__pfet_01v8_lvt w=10 l=20 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xmpa5  CA    CA    VDD   VDD  sky130_fd_pr__pfet_01v8_lvt w=10 l=20 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xmpa6  CA    CA    VDD   VDD  sky130_fd_pr__pfet_01v8_lvt w=10 l=20 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xmpa7  CA    CA    VDD   VDD  sky130_fd_pr__pfet_01v8_lvt w=10 l=20 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xmpb0  CB    CB    VDD   VDD  sky130_fd_pr__pfet_01v8_lvt w=10 l=20 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xmpb1  CB    CB    VDD   VDD  sky130_fd_pr__pfet_01v8_lvt w=10 l=20 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xmpb2  CB    CB    VDD   VDD  sky130_fd_pr__pfet_01v8_lvt w=10 l=20 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xmpb3  CB    CB    VDD   VDD  sky130_fd_pr__pfet_01v8_lvt w=10 l=20 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xmpb4  CB    CB    VDD   VDD  sky130_fd_pr__pfet_01v8_lvt w=10 l=20 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xmpb5  CB    CB    VDD   VDD  sky130_fd_pr__pfet_01v8_lvt w=10 l=20 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xmpb6  CB    CB    VDD   VDD  sky130_fd_pr__pfet_01v8_lvt w=10 l=20 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xmpb7  CB    CB    VDD   VDD  sky130_fd_pr__pfet_01v8_lvt w=10 l=20 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xmqa0  YA    CA    VDD   VDD  sky130_fd_pr__pfet_01v8_lvt w=10 l=20 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xmqa1  YA    CA    VDD   VDD  sky130_fd_pr__pfet_01v8_lvt w=10 l=20 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xmqa2  YA    CA    VDD   VDD  sky130_fd_pr__pfet_01v8_lvt w=10 l=20 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xmqa3  YA    CA    VDD   VDD  sky130_fd_pr__pfet_01v8_lvt w=10 l=20 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xmqa4  YA    CA    VDD   VDD  sky130_fd_pr__pfet_01v8_lvt w=10 l=20 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xmqa5  YA    CA    VDD   VDD  sky130_fd_pr__pfet_01v8_lvt w=10 l=20 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xmqa6  YA    CA    VDD   VDD  sky130_fd_pr__pfet_01v8_lvt w=10 l=20 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xmqa7  YA    CA    VDD   VDD  sky130_fd_pr__pfet_01v8_lvt w=10 l=20 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xmqb0  X     CB    VDD   VDD  sky130_fd_pr__pfet_01v8_lvt w=10 l=20 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xmqb1  X     CB    VDD   VDD  sky130_fd_pr__pfet_01v8_lvt w=10 l=20 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xmqb2  X     CB    VDD   VDD  sky130_fd_pr__pfet_01v8_lvt w=10 l=20 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xmqb3  X     CB    VDD   VDD  sky130_fd_pr__pfet_01v8_lvt w=10 l=20 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xmqb4  X     CB    VDD   VDD  sky130_fd_pr__pfet_01v8_lvt w=10 l=20 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xmqb5  X     CB    VDD   VDD  sky130_fd_pr__pfet_01v8_lvt w=10 l=20 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xmqb6  X     CB    VDD   VDD  sky130_fd_pr__pfet_01v8_lvt w=10 l=20 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xmqb7  X     CB    VDD   VDD  sky130_fd_pr__pfet_01v8_lvt w=10 l=20 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+
+* ----------------------------------------------------------------------------
+* fold mirror
+* ----------------------------------------------------------------------------
+xmya0  YA    YA    VSS   VSS  sky130_fd_pr__nfet_01v8 w=5 l=20 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xmya1  YA    YA    VSS   VSS  sky130_fd_pr__nfet_01v8 w=5 l=20 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xmya2  YA    YA    VSS   VSS  sky130_fd_pr__nfet_01v8 w=5 l=20 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xmya3  YA    YA    VSS   VSS  sky130_fd_pr__nfet_01v8 w=5 l=20 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xmya4  YA    YA    VSS   VSS  sky130_fd_pr__nfet_01v8 w=5 l=20 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xmya5  YA    YA    VSS   VSS  sky130_fd_pr__nfet_01v8 w=5 l=20 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xmya6  YA    YA    VSS   VSS  sky130_fd_pr__nfet_01v8 w=5 l=20 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xmya7  YA    YA    VSS   VSS  sky130_fd_pr__nfet_01v8 w=5 l=20 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xmya8  YA    YA    VSS   VSS  sky130_fd_pr__nfet_01v8 w=5 l=20 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xmya9  YA    YA    VSS   VSS  sky130_fd_pr__nfet_01v8 w=5 l=20 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xmya10 YA    YA    VSS   VSS  sky130_fd_pr__nfet_01v8 w=5 l=20 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xmya11 YA    YA    VSS   VSS  sky130_fd_pr__nfet_01v8 w=5 l=20 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xmya12 YA    YA    VSS   VSS  sky130_fd_pr__nfet_01v8 w=5 l=20 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xmya13 YA    YA    VSS   VSS  sky130_fd_pr__nfet_01v8 w=5 l=20 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xmya14 YA    YA    VSS   VSS  sky130_fd_pr__nfet_01v8 w=5 l=20 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xmya15 YA    YA    VSS   VSS  sky130_fd_pr__nfet_01v8 w=5 l=20 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xmyx0  X     YA    VSS   VSS  sky130_fd_pr__nfet_01v8 w=5 l=20 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xmyx1  X     YA    VSS   VSS  sky130_fd_pr__nfet_01v8 w=5 l=20 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xmyx2  X     YA    VSS   VSS  sky130_fd_pr__nfet_01v8 w=5 l=20 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xmyx3  X     YA    VSS   VSS  sky130_fd_pr__nfet_01v8 w=5 l=20 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xmyx4  X     YA    VSS   VSS  sky130_fd_pr__nfet_01v8 w=5 l=20 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xmyx5  X     YA    VSS   VSS  sky130_fd_pr__nfet_01v8 w=5 l=20 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xmyx6  X     YA    VSS   VSS  sky130_fd_pr__nfet_01v8 w=5 l=20 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xmyx7  X     YA    VSS   VSS  sky130_fd_pr__nfet_01v8 w=5 l=20 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xmyx8  X     YA    VSS   VSS  sky130_fd_pr__nfet_01v8 w=5 l=20 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xmyx9  X     YA    VSS   VSS  sky130_fd_pr__nfet_01v8 w=5 l=20 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xmyx10 X     YA    VSS   VSS  sky130_fd_pr__nfet_01v8 w=5 l=20 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xmyx11 X     YA    VSS   VSS  sky130_fd_pr__nfet_01v8 w=5 l=20 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xmyx12 X     YA    VSS   VSS  sky130_fd_pr__nfet_01v8 w=5 l=20 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xmyx13 X     YA    VSS   VSS  sky130_fd_pr__nfet_01v8 w=5 l=20 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xmyx14 X     YA    VSS   VSS  sky130_fd_pr__nfet_01v8 w=5 l=20 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xmyx15 X     YA    VSS   VSS  sky130_fd_pr__nfet_01v8 w=5 l=20 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+
+* ----------------------------------------------------------------------------
+* output stage
+* ----------------------------------------------------------------------------
+* Common-source NMOS on X with a PMOS source of 4 IAVO (200 nA) in both
+* ranges. With INP at VDD the source goes into triode and X turns the NMOS
+* down, so OUT reaches the rail with the loop gain intact. A stage current
+* that followed IAVG moved X by about 80 mV at a range change, and the
+* Miller capacitor carried that step onto thr. The NMOS matches the fold
+* diode in density in the fast range, so X rests at the YA level there and
+* about 3 mV of systematic offset remains in the sensitive range, with thr
+* above bbp. Below 2 IAVG the Miller zero came too close to the crossing.
+xmno0  OUT   X     VSS   VSS  sky130_fd_pr__nfet_01v8 w=5 l=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xmno1  OUT   X     VSS   VSS  sky130_fd_pr__nfet_01v8 w=5 l=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xmno2  OUT   X     VSS   VSS  sky130_fd_pr__nfet_01v8 w=5 l=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xmno3  OUT   X     VSS   VSS  sky130_fd_pr__nfet_01v8 w=5 l=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xmno4  OUT   X     VSS   VSS  sky130_fd_pr__nfet_01v8 w=5 l=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xmno5  OUT   X     VSS   VSS  sky130_fd_pr__nfet_01v8 w=5 l=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xmno6  OUT   X     VSS   VSS  sky130_fd_pr__nfet_01v8 w=5 l=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xmno7  OUT   X     VSS   VSS  sky130_fd_pr__nfet_01v8 w=5 l=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xmno8  OUT   X     VSS   VSS  sky130_fd_pr__nfet_01v8 w=5 l=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xmno9  OUT   X     VSS   VSS  sky130_fd_pr__nfet_01v8 w=5 l=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xmno10 OUT   X     VSS   VSS  sky130_fd_pr__nfet_01v8 w=5 l=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xmno11 OUT   X     VSS   VSS  sky130_fd_pr__nfet_01v8 w=5 l=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xmno12 OUT   X     VSS   VSS  sky130_fd_pr__nfet_01v8 w=5 l=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xmno13 OUT   X     VSS   VSS  sky130_fd_pr__nfet_01v8 w=5 l=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xmno14 OUT   X     VSS   VSS  sky130_fd_pr__nfet_01v8 w=5 l=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xmno15 OUT   X     VSS   VSS  sky130_fd_pr__nfet_01v8 w=5 l=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xmpo0  OUT   PO    VDD   VDD  sky130_fd_pr__pfet_01v8_lvt w=5 l=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xmpo1  OUT   PO    VDD   VDD  sky130_fd_pr__pfet_01v8_lvt w=5 l=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xmpo2  OUT   PO    VDD   VDD  sky130_fd_pr__pfet_01v8_lvt w=5 l=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xmpo3  OUT   PO    VDD   VDD  sky130_fd_pr__pfet_01v8_lvt w=5 l=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+
+* pull-up bias at IAVO/2, the same in both ranges
+xmdo0  IAVO  IAVO  VSS   VSS  sky130_fd_pr__nfet_01v8 w=5 l=20 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xmdo1  IAVO  IAVO  VSS   VSS  sky130_fd_pr__nfet_01v8 w=5 l=20 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xmdo2  IAVO  IAVO  VSS   VSS  sky130_fd_pr__nfet_01v8 w=5 l=20 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xmdo3  IAVO  IAVO  VSS   VSS  sky130_fd_pr__nfet_01v8 w=5 l=20 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xmnr0  PO    IAVO  VSS   VSS  sky130_fd_pr__nfet_01v8 w=5 l=20 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xmnr1  PO    IAVO  VSS   VSS  sky130_fd_pr__nfet_01v8 w=5 l=20 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xmpr0  PO    PO    VDD   VDD  sky130_fd_pr__pfet_01v8_lvt w=5 l=20 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xmpr1  PO    PO    VDD   VDD  sky130_fd_pr__pfet_01v8_lvt w=5 l=20 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
 * ----------------------------------------------------------------------------
 * reset switch
 * ----------------------------------------------------------------------------
 * Ties OUT to INP while the channel is off, so thr starts at VDD and
 * approaches bbp from above. The 1 um channels limit the off leakage into
-* the averaging capacitor.
+* OUT.
 xmrn   OUT   ONB   INP   VSS  sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmrp   OUT   ON    INP   VDD  sky130_fd_pr__pfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * ----------------------------------------------------------------------------
 * averaging capacitor
 * ----------------------------------------------------------------------------
-* Twelve units of 2.47 pF give 29.7 pF, shared by both ranges.
-xc0    OUT   VSS   sky130_fd_pr__cap_mim_m3_1 w=35 l=35
-xc1    OUT   VSS   sky130_fd_pr__cap_mim_m3_1 w=35 l=35
-xc2    OUT   VSS   sky130_fd_pr__cap_mim_m3_1 w=35 l=35
-xc3    OUT   VSS   sky130_fd_pr__cap_mim_m3_1 w=35 l=35
-xc4    OUT   VSS   sky130_fd_pr__cap_mim_m3_1 w=35 l=35
-xc5    OUT   VSS   sky130_fd_pr__cap_mim_m3_1 w=35 l=35
-xc6    OUT   VSS   sky130_fd_pr__cap_mim_m3_1 w=35 l=35
-xc7    OUT   VSS   sky130_fd_pr__cap_mim_m3_1 w=35 l=35
-xc8    OUT   VSS   sky130_fd_pr__cap_mim_m3_1 w=35 l=35
-xc9    OUT   VSS   sky130_fd_pr__cap_mim_m3_1 w=35 l=35
-xc10   OUT   VSS   sky130_fd_pr__cap_mim_m3_1 w=35 l=35
-xc11   OUT   VSS   sky130_fd_pr__cap_mim_m3_1 w=35 l=35
+* Sixteen units of 1.82 pF give 29.1 pF, shared by both ranges. It is the
+* Miller capacitor from X to OUT, so the time constant is still C over the
+* pair Gm. Units are 30 um, the largest that the PDK generator draws, with
+* the bottom plate (c1) on OUT, the low-impedance side.
+xc0     X     OUT   sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xc1     X     OUT   sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xc2     X     OUT   sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xc3     X     OUT   sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xc4     X     OUT   sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xc5     X     OUT   sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xc6     X     OUT   sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xc7     X     OUT   sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xc8     X     OUT   sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xc9     X     OUT   sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xc10    X     OUT   sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xc11    X     OUT   sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xc12    X     OUT   sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xc13    X     OUT   sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xc14    X     OUT   sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xc15    X     OUT   sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
 * wire-load estimates
-cw_da   DA    VSS  20f
+cw_x    X     VSS  20f
+cw_ya   YA    VSS  5f
+cw_po   PO    VSS  5f
 cw_sp   SP    VSS  5f
 cw_ca   CA    VSS  5f
 cw_cb   CB    VSS  5f

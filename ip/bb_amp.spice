@@ -8,7 +8,8 @@
 * loads
 * ----------------------------------------------------------------------------
 * Ten 97 um segments a side, about 0.97 Mohm, for a 0.49 V drop at 0.5 uA.
-* The two strings are meant to be interdigitated segment by segment.
+* The two strings are interdigitated segment by segment, with dummy
+* segments at both ends.
 xrlp0  VDD   rp1   VSS  sky130_fd_pr__res_high_po w=0.35 l=97
 xrlp1  rp1   rp2   VSS  sky130_fd_pr__res_high_po w=0.35 l=97
 xrlp2  rp2   rp3   VSS  sky130_fd_pr__res_high_po w=0.35 l=97
@@ -61,8 +62,8 @@ xmt3     TAIL  IBB   VSS   VSS  sky130_fd_pr__nfet_01v8 w=2 l=8 nf=1 ad=0.58 as=
 * ----------------------------------------------------------------------------
 * Differential and always connected. Each capacitor is paired with one of
 * opposite orientation so that the bottom-plate load is equal on both outputs.
-xcf0     BBP   BBN   sky130_fd_pr__cap_mim_m3_1 w=15 l=15
-xcf1     BBN   BBP   sky130_fd_pr__cap_mim_m3_1 w=15 l=15
+xcf0     BBP   BBN   sky130_fd_pr__cap_mim_m3_1 w=18 l=18
+xcf1     BBN   BBP   sky130_fd_pr__cap_mim_m3_1 w=18 l=18
 
 * ----------------------------------------------------------------------------
 * sensitive-range bank
@@ -90,10 +91,5 @@ xcs11    BANKN BANKP sky130_fd_pr__cap_mim_m3_1 w=26 l=26
 * ----------------------------------------------------------------------------
 * Matches the slicer and averager gate load that BBP carries alone.
 xcbal    BBN   VSS   sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
-
-* wire-load estimates
-cw_tail  TAIL  VSS   10f
-cw_bankp BANKP VSS   20f
-cw_bankn BANKN VSS   20f
 
 .ends bb_amp

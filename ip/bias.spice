@@ -2,7 +2,7 @@
 * bias.spice  reference mirror with range and enable switching
 * ----------------------------------------------------------------------------
 
-.subckt bias VDD VSS IBIAS ON ONB FAST FASTB VCAS IDET IBB IAVG ISL
+.subckt bias VDD VSS IBIAS ON ONB FAST FASTB VCAS IDET IBB IAVG IAVO ISL
 
 * ---------------------------------------------------------------- reference
 * Four units give the 1:4 mirror. The diode stays on IBIAS in every state, so
@@ -81,6 +81,16 @@ xmpag5   avfast  pbias   mpag_4  VDD  sky130_fd_pr__pfet_01v8  w=2    l=4    nf=
 * IAVG range switches
 xsp3     IAVG    FAST    avsens  VDD  sky130_fd_pr__pfet_01v8  w=1    l=1    nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xsp4     IAVG    FASTB   avfast  VDD  sky130_fd_pr__pfet_01v8  w=1    l=1    nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* ---------------------------------------------------------------- IAVO
+* 50 nA in both ranges from five units in series, for the output stage of
+* the averager. Its bias must not follow the range, because a step in it
+* moves the averager's internal level and with it thr.
+xmpao1   mpao_1  pbias   VDD     VDD  sky130_fd_pr__pfet_01v8  w=2    l=4    nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmpao2   mpao_2  pbias   mpao_1  VDD  sky130_fd_pr__pfet_01v8  w=2    l=4    nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmpao3   mpao_3  pbias   mpao_2  VDD  sky130_fd_pr__pfet_01v8  w=2    l=4    nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmpao4   mpao_4  pbias   mpao_3  VDD  sky130_fd_pr__pfet_01v8  w=2    l=4    nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmpao5   IAVO    pbias   mpao_4  VDD  sky130_fd_pr__pfet_01v8  w=2    l=4    nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * ---------------------------------------------------------------- VCAS
 * 62.5 nA from four units in series. xmv1 is a diode like the detector

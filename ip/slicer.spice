@@ -13,18 +13,31 @@ xm5b  tail    ISL     VSS  VSS  sky130_fd_pr__nfet_01v8     w=2     l=4   nf=1 a
 * ---------------------------------------------------------------- input pair
 * Weak inversion keeps the hysteresis independent of the range current. The
 * body effect at the high common mode raises VGS above the load VSG, so the
-* pair stays saturated with both gates at VDD. 96 um2 each for offset.
+* pair stays saturated with both gates at VDD. Near 96 um2 each for offset.
+* The INP device is 4 % narrower, which puts about 1.5 mV of idle offset in
+* both ranges.
 xm1   left    INM     tail VSS  sky130_fd_pr__nfet_01v8     w=24    l=4   nf=1 ad=6.96  as=6.96  pd=48.6  ps=48.6
-xm2   right   INP     tail VSS  sky130_fd_pr__nfet_01v8     w=24    l=4   nf=1 ad=6.96  as=6.96  pd=48.6  ps=48.6
+xm2   right   INP     shift VSS sky130_fd_pr__nfet_01v8     w=23.1  l=4   nf=1 ad=6.70  as=6.70  pd=46.8  ps=46.8
+
+* ---------------------------------------------------------------- idle offset
+* With no carrier thr settles onto bbp, so both trip points are placed above
+* it. CHIP then rests low and falls back after an upset, such as a RANGE
+* change. RS (6.2 kohm) on the INP source adds ISL x RS, about 0.8 mV
+* sensitive and 2.3 mV fast. It follows the resistor corner, so the fast-range
+* shift is largest at ss_cold, where the noise is largest, and smallest at
+* ff_hot, where the 10 mV step is smallest.
+xrs   shift   tail    VSS  sky130_fd_pr__res_high_po w=0.35 l=5.5
 
 * ---------------------------------------------------------------- loads
 * lvt diodes at W/L = 4 keep the load VSG near 0.43 V. The cross pair is
-* 1.10 times the diode width, which sets the hysteresis near 5 mV at tt.
+* 1.075 times the diode width, which sets the hysteresis near 4 mV at tt.
+* A wider cross pair lifts the upward trip point at ff_hot past the 10 mV
+* fast-range mark.
 * Width alone sets the ratio, so both share one length.
 xm3   left    left    VDD  VDD  sky130_fd_pr__pfet_01v8_lvt w=16    l=4   nf=1 ad=4.64  as=4.64  pd=32.6  ps=32.6
 xm4   right   right   VDD  VDD  sky130_fd_pr__pfet_01v8_lvt w=16    l=4   nf=1 ad=4.64  as=4.64  pd=32.6  ps=32.6
-xm6   right   left    VDD  VDD  sky130_fd_pr__pfet_01v8_lvt w=17.6  l=4   nf=1 ad=5.1   as=5.1   pd=35.8  ps=35.8
-xm7   left    right   VDD  VDD  sky130_fd_pr__pfet_01v8_lvt w=17.6  l=4   nf=1 ad=5.1   as=5.1   pd=35.8  ps=35.8
+xm6   right   left    VDD  VDD  sky130_fd_pr__pfet_01v8_lvt w=17.2  l=4   nf=1 ad=4.99  as=4.99  pd=35.0  ps=35.0
+xm7   left    right   VDD  VDD  sky130_fd_pr__pfet_01v8_lvt w=17.2  l=4   nf=1 ad=4.99  as=4.99  pd=35.0  ps=35.0
 
 * ---------------------------------------------------------------- second stage
 * Mirrors of the loads, so its current never exceeds the tail current.

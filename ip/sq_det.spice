@@ -22,11 +22,43 @@ xmd3     IDET  IDET  VSS   VSS  sky130_fd_pr__nfet_01v8_lvt w=32 l=1 nf=1 ad=9.2
 * gate bias and input coupling
 * ----------------------------------------------------------------------------
 * Cc is 29 pF so that about 1.1 pF of gate capacitance a side still passes
-* 96 % of the IF. Rb of 59 kohm puts the high-pass near 90 kHz.
+* 96 % of the IF. Rb of 59 kohm puts the high-pass near 90 kHz. Each Cc is
+* sixteen 30 um units, the largest that the kit's generator draws.
 xrba     IDET  GA    VSS  sky130_fd_pr__res_high_po w=0.35 l=58.3
 xrbb     IDET  GB    VSS  sky130_fd_pr__res_high_po w=0.35 l=58.3
-xcca     GA    IFP   sky130_fd_pr__cap_mim_m3_1 w=120 l=120
-xccb     GB    IFN   sky130_fd_pr__cap_mim_m3_1 w=120 l=120
+xcca0    GA    IFP   sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcca1    GA    IFP   sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcca2    GA    IFP   sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcca3    GA    IFP   sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcca4    GA    IFP   sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcca5    GA    IFP   sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcca6    GA    IFP   sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcca7    GA    IFP   sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcca8    GA    IFP   sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcca9    GA    IFP   sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcca10   GA    IFP   sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcca11   GA    IFP   sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcca12   GA    IFP   sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcca13   GA    IFP   sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcca14   GA    IFP   sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcca15   GA    IFP   sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+
+xccb0    GB    IFN   sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xccb1    GB    IFN   sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xccb2    GB    IFN   sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xccb3    GB    IFN   sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xccb4    GB    IFN   sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xccb5    GB    IFN   sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xccb6    GB    IFN   sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xccb7    GB    IFN   sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xccb8    GB    IFN   sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xccb9    GB    IFN   sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xccb10   GB    IFN   sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xccb11   GB    IFN   sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xccb12   GB    IFN   sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xccb13   GB    IFN   sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xccb14   GB    IFN   sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xccb15   GB    IFN   sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
 * ----------------------------------------------------------------------------
 * M1a and M1b
@@ -82,7 +114,8 @@ xmcr     DN    VCAS  NR    VSS  sky130_fd_pr__nfet_01v8_lvt w=16 l=0.5 nf=1 ad=4
 * loads
 * ----------------------------------------------------------------------------
 * Four 170 um segments a side, about 0.68 Mohm, for 0.645 V at 0.95 uA.
-* The two strings are meant to be interdigitated segment by segment.
+* The two strings are interdigitated segment by segment, with dummy
+* segments at both ends.
 xrla0    VDD   RA1   VSS  sky130_fd_pr__res_high_po w=0.35 l=170
 xrla1    RA1   RA2   VSS  sky130_fd_pr__res_high_po w=0.35 l=170
 xrla2    RA2   RA3   VSS  sky130_fd_pr__res_high_po w=0.35 l=170
@@ -100,15 +133,5 @@ xrlr3    RR3   DN    VSS  sky130_fd_pr__res_high_po w=0.35 l=170
 * set most of the 190 kHz output pole, so Cf only trims it. A lighter load
 * would need a larger Cf.
 xcf      DP    DN    sky130_fd_pr__cap_mim_m3_1 w=4 l=4
-
-* wire-load estimates, with the Cc bottom plates on IFP and IFN
-cw_ga    GA    VSS   15f
-cw_gb    GB    VSS   15f
-cw_ns    NS    VSS   20f
-cw_nr    NR    VSS   20f
-cw_dp    DP    VSS   10f
-cw_dn    DN    VSS   10f
-cw_ifp   IFP   VSS   400f
-cw_ifn   IFN   VSS   400f
 
 .ends sq_det

@@ -6,7 +6,9 @@
 Bit 1 is sent as a mark chip then a space chip, bit 0 as space then mark.
 The preamble is six alternating bits starting with 1, so its first chip is
 a mark. Chip timing is recovered from the preamble edges; each chip is then
-read over the middle half of its slot.
+read over the middle half of its slot. Short pulses that the chip reading
+lets through are counted as glitches, from the first preamble chip to the
+end of the last data bit.
 """
 
 import argparse
@@ -23,20 +25,55 @@ def chips_of(bits):
     return "".join("10" if bit == "1" else "01" for bit in bits)
 
 
+def edges_of(time, level):
+    """Times of the first sample past each crossing of half the supply."""
+    high = level > 0.5
+    crossing = np.nonzero(high[1:] != high[:-1])[0]
+    return time[crossing + 1]
+
+
 def latency(time, level, start, chip):
     """Delay of the channel, from the preamble edges after its first mark.
 
     The preamble changes level only at odd chip boundaries, so each edge is
     folded onto a grid of two chips and the median is taken.
     """
-    high = level > 0.5
-    crossing = np.nonzero(high[1:] != high[:-1])[0]
-    edges = time[crossing + 1]
+    edges = edges_of(time, level)
     window = (edges > start + 2.5 * chip) & (edges < start + len(PREAMBLE) * 2 * chip)
     if not np.any(window):
         return None
     folded = np.mod(edges[window] - start, 2 * chip) - chip
     return float(np.median(folded))
+
+
+def glitches(time, level, start, chip, count):
+    """Short pulses between the start of the first chip and the end of the last.
+
+    Each chip boundary, shifted by the recovered latency, has a window of a
+    quarter chip on either side. The edge nearest the boundary inside that
+    window is the chip transition, and every other edge is stray, so a short
+    pulse at a boundary leaves one stray edge. Two stray edges less than half
+    a chip apart form one pulse. Each pulse, and each stray edge left alone,
+    counts as one glitch, so a short pulse inside a chip counts once.
+    """
+    window = chip / 4
+    edges = edges_of(time, level)
+    edges = edges[(edges >= start - window) & (edges <= start + count * chip + window)]
+    boundary = np.rint((edges - start) / chip)
+    distance = np.abs(edges - start - boundary * chip)
+    transitions = {}
+    for index in np.nonzero(distance <= window)[0]:
+        nearest = transitions.get(boundary[index])
+        if nearest is None or distance[index] < distance[nearest]:
+            transitions[boundary[index]] = index
+    stray = np.delete(edges, list(transitions.values()))
+    pulses = 0
+    index = 0
+    while index < len(stray):
+        paired = index + 1 < len(stray) and stray[index + 1] - stray[index] < chip / 2
+        index += 2 if paired else 1
+        pulses += 1
+    return pulses
 
 
 def chip_values(time, level, start, chip, count):
@@ -62,7 +99,9 @@ def decode(time, volts, vdd, start, chip, bits):
     if delay is None:
         return len(bits), report
     report["latency_us"] = delay * 1e6
-    shares = chip_values(time, level, start + delay, chip, 2 * (len(PREAMBLE) + len(bits)))
+    chips = 2 * (len(PREAMBLE) + len(bits))
+    report["glitches"] = glitches(time, level, start + delay, chip, chips)
+    shares = chip_values(time, level, start + delay, chip, chips)
     if not shares[0] > 0.5:
         return len(bits), report
     report["preamble_ok"] = 1
@@ -98,6 +137,8 @@ def main(argv=None):
     print(f"preamble_ok = {report['preamble_ok']}")
     if np.isfinite(report["latency_us"]):
         print(f"latency_us = {report['latency_us']:.4g}")
+    if "glitches" in report:
+        print(f"glitches = {report['glitches']}")
     return 0
 
 

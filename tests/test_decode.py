@@ -43,6 +43,7 @@ def test_known_stream_decodes_clean(capsys):
     assert values["bit_errors"] == 0
     assert values["preamble_ok"] == 1
     assert values["latency_us"] == pytest.approx(7.5, abs=0.3)
+    assert values["glitches"] == 0
 
 
 def test_garbled_bit_counts_once(capsys):
@@ -69,6 +70,7 @@ def test_latency_is_recovered(tmp_path, capsys, delay_us):
     code, values = run(path, capsys)
     assert values["bit_errors"] == 0
     assert values["latency_us"] == pytest.approx(delay_us, abs=0.3)
+    assert values["glitches"] == 0
 
 
 def test_twice_the_chip_rate_fails(tmp_path, capsys):
@@ -98,6 +100,27 @@ def test_stuck_low_output_fails(tmp_path, capsys):
     assert values["bit_errors"] == 4 and values["preamble_ok"] == 0
 
 
+# glitches
+
+def test_pulse_inside_a_data_chip_is_one_glitch(capsys):
+    code, values = run(CASES / "chips_glitch_data.txt", capsys)
+    assert code == 0
+    assert values["bit_errors"] == 0
+    assert values["glitches"] == 1
+
+
+def test_pulse_inside_the_preamble_is_counted(capsys):
+    code, values = run(CASES / "chips_glitch_preamble.txt", capsys)
+    assert values["preamble_ok"] == 1
+    assert values["glitches"] == 1
+
+
+def test_pulse_at_a_chip_boundary_is_counted(capsys):
+    code, values = run(CASES / "chips_glitch_boundary.txt", capsys)
+    assert values["bit_errors"] == 0
+    assert values["glitches"] == 1
+
+
 # broken inputs
 
 def test_missing_file_fails(tmp_path, capsys):
@@ -111,7 +134,7 @@ def test_garbled_file_fails(tmp_path, capsys, text):
     path = tmp_path / "chip.txt"
     path.write_text(text)
     assert decode.main([str(path), *ARGS]) == 2
-    assert "bit_errors" not in capsys.readouterr().out
+    assert capsys.readouterr().out == ""
 
 
 def test_record_starting_after_preamble_fails(tmp_path, capsys):

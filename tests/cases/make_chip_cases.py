@@ -12,17 +12,31 @@ START = 100e-6
 EDGE = 0.2e-6
 
 
-def stream(chips, delay, chip=CHIP, invert=False):
-    """wrdata-style rows (time, volts) of a chip string with given delay."""
-    rows = [(0.0, 0.0)]
+def stream(chips, delay, chip=CHIP, invert=False, pulses=()):
+    """wrdata-style rows (time, volts) of a chip string with given delay.
+
+    Each pulse (position in chips, width in seconds) flips the level around
+    that point and must not cover a chip transition.
+    """
+    changes = []
     level = 0
     for index, value in enumerate(chips):
         value = int(value) ^ invert
-        moment = START + delay + index * chip
         if value != level:
-            rows += [(moment, level * VDD), (moment + EDGE, value * VDD)]
+            changes.append((START + delay + index * chip, value))
             level = value
     end = START + delay + len(chips) * chip
+    for position, width in pulses:
+        centre = START + delay + position * chip
+        before = [value for moment, value in sorted(changes) if moment <= centre - width / 2]
+        held = before[-1] if before else 0
+        assert all(not centre - width / 2 < moment < centre + width / 2 for moment, _ in changes)
+        changes += [(centre - width / 2, 1 - held), (centre + width / 2, held)]
+    rows = [(0.0, 0.0)]
+    level = 0
+    for moment, value in sorted(changes):
+        rows += [(moment, level * VDD), (moment + EDGE, value * VDD)]
+        level = value
     rows += [(end, level * VDD), (end + EDGE, 0.0), (end + 5 * chip, 0.0)]
     return rows
 
@@ -38,3 +52,6 @@ if __name__ == "__main__":
     write("good", stream(preamble + data, 0.3 * CHIP))
     write("garbled_bit", stream(preamble + data[:4] + "11" + data[6:], 0.3 * CHIP))
     write("inverted", stream(preamble + data, 0.3 * CHIP, invert=True))
+    write("glitch_data", stream(preamble + data, 0.3 * CHIP, pulses=[(14.5, 1e-6)]))
+    write("glitch_preamble", stream(preamble + data, 0.3 * CHIP, pulses=[(6.5, 1e-6)]))
+    write("glitch_boundary", stream(preamble + data, 0.3 * CHIP, pulses=[(2.0, 1e-6)]))

@@ -18,7 +18,7 @@ subcircuit at transistor level; the control logic is sky130_fd_sc_hd cells.
 ## Results
 
 The table gives the figures of the specification rows. Every figure is from
-the schematic (no block is drawn yet), from the whole `signoff run` that
+the schematic (no block was drawn then), from the whole `signoff run` that
 .ci/run made on a clean clone of commit 69c5094 on 2026-12-24 (verdict
 SIGNOFF OPEN: every failing row is a part still listed in signoff/pending).
 
@@ -45,11 +45,29 @@ The detector conversion gain at 20 mV is 0.575 V/V at tt, 0.715 V/V at
 ss_cold and 0.420 V/V at ff_hot (det_gain). Open items, with their reasons,
 are listed in signoff/pending.
 
+## Layout
+
+sq_det and bb_amp are drawn by one gdstk script, layout/draw.py, from unit
+devices that the PDK's own Magic generator writes (``make gds``, into
+build/gds/). sq_det measures 266 x 218 um (57,948 um2) and bb_amp
+123.5 x 199.0 um (24,570 um2), from the drawn GDS. Each has a configuration
+of kind analog, signoff/sq_det.toml and signoff/bb_amp.toml, and the channel
+configuration simulates both cells from their extracted layouts. No GDS or
+extraction output is committed.
+
 ## Commands
+
+The drawn cells, which CI builds before the sign-off:
+
+    make gds
 
 The sensitive packet at typical, about three minutes:
 
     make sens
+
+Records of long runs (doc/records.rst), each a make target: ``sequences``,
+``idle-mismatch``, ``crossings``, ``offset-packets``, ``strong-packets``,
+``offset-ff-hot``, ``noise-fast`` and ``sens-direct``.
 
 The tests, which run pytest and then `signoff run` whole on every
 configuration in signoff/ (CI runs this through .ci/run):
@@ -60,8 +78,8 @@ configuration in signoff/ (CI runs this through .ci/run):
 
 The project needs `signoff`, the sign-off command installed on the machine
 (`signoff help`). Only a run whose last line is SIGNOFF PASS is signed off.
-It also needs ngspice 45, the SKY130 PDK under $PDK_ROOT, GNU make, and
-Python 3.11 with numpy, scipy and pytest, which .ci/run installs.
+It also needs ngspice 45, Magic, the SKY130 PDK under $PDK_ROOT, GNU make,
+and Python 3.11 with numpy, scipy, pytest and gdstk, which .ci/run installs.
 
 The wall time of the whole signoff run is printed by `make test`. On the
 8-core machine of the run above it was 174 s, pytest and installs aside.
@@ -75,6 +93,7 @@ The wall time of the whole signoff run is printed by `make test`. On the
 | bench/ | ngspice decks, one a bench, and their generated stimuli |
 | ookwake/ | chip decoder and waveform reader used by the packet benches |
 | signoff/ | sign-off configuration, the locked rows and the pending list |
-| scripts/ | generator of the packet stimuli |
+| layout/ | gdstk script of the drawn cells and the Magic script of their units |
+| scripts/ | generator of the packet stimuli, plot scripts |
 | tests/ | pytest cases, case files and planted faults |
 | doc/ | datasheet, design review, design failures and records of long runs |
