@@ -3,7 +3,7 @@
 Analog IP for the detection channel of a low-power wake-up receiver on SKY130
 at 1.8 V. It takes a 20 mV differential IF burst (1 to 10 MHz, Manchester OOK
 at 2 kb/s or 20 kb/s) from the mixer and delivers a CMOS chip stream at CHIP,
-drawing 5.4 uA in the sensitive range (schematic, idd at tt in the run below). Every block is a hand-written SPICE
+drawing 5.8 uA in the sensitive range (idd at tt in the run below). Every block is a hand-written SPICE
 subcircuit at transistor level; the control logic is sky130_fd_sc_hd cells.
 
 ```
@@ -17,33 +17,38 @@ subcircuit at transistor level; the control logic is sky130_fd_sc_hd cells.
 
 ## Results
 
-The table gives the figures of the specification rows. Every figure is from
-the schematic (no block was drawn then), from the whole `signoff run` that
-.ci/run made on a clean clone of commit 69c5094 on 2026-12-24 (verdict
-SIGNOFF OPEN: every failing row is a part still listed in signoff/pending).
+The table gives the figures of the specification rows from the whole
+`signoff run` that .ci/run made on a clean clone of commit 4d8ea04 on
+2026-12-25 (verdict SIGNOFF OPEN: every failing row is a part still listed
+in signoff/pending). sq_det and bb_amp were simulated from their extracted
+layouts and the other blocks from their schematics. signoff's own table
+calls every row "on the schematic" while any block is not drawn.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
 | fast_packet, bit errors at 20 mV | 0 | 0 | 0 | 0 | met |
 | sens_packet_tt, bit errors at 20 mV | 0 | 0 | | | met |
-| fast_packet_10mv (stretch, extracted), bit errors | 0 | 0 | 0 | 0 | schematic only |
-| square_law, Gc(40 mV) / Gc(20 mV) | 1.7 to 2.3 | 2.020 | 2.024 | 2.016 | met |
-| if_flatness, Gc(10 MHz) / Gc(1 MHz) (extracted) | +-3 dB | 0.03 dB | 0.01 dB | 0.08 dB | schematic only |
-| bw_fast, -3 dB | >= 30 kHz | 61.7 kHz | 52.9 kHz | 73.9 kHz | met |
-| bw_sens, -3 dB | 3 to 10 kHz | 5.25 kHz | 4.35 kHz | 6.44 kHz | met |
-| snr_sens (.noise estimate) | >= 20 dB | 44.7 dB | 46.8 dB | 41.4 dB | met |
-| slicer_offset, sigma of 30 samples | <= 10 % of step | 2.07 % | | | met |
-| avg_pm_sens | >= 60 deg | 89.1 | 89.3 | 88.9 | met |
-| avg_pm_fast | >= 60 deg | 88.6 | 88.9 | 88.2 | met |
-| idd_sens | <= 12 uA | 5.42 uA | | | met |
-| idd_fast | <= 30 uA | 6.86 uA | | | met |
-| model_gain | +-2 dB | | | | model not built |
-| ctrl_bench, ctrl_reset | 0 | | | | bench not built |
-| ctrl_route, ctrl_slack_slow, ctrl_slack_fast | 0, >= 0 ns | | | | flow not built |
+| fast_packet_10mv (stretch), bit errors | 0 | 0 | 0 | 0 | met |
+| square_law, Gc(40 mV) / Gc(20 mV) | 1.7 to 2.3 | 2.020 | | | met |
+| if_flatness, Gc(10 MHz) / Gc(1 MHz) | +-3 dB | 0.03 dB | 0.005 dB | 0.07 dB | met |
+| bw_fast, -3 dB | >= 30 kHz | 45.2 kHz | 38.3 kHz | 54.6 kHz | met |
+| bw_sens, -3 dB | 3 to 10 kHz | 4.87 kHz | 4.06 kHz | 5.95 kHz | met |
+| snr_sens (.noise estimate) | >= 20 dB | 44.1 dB | 46.2 dB | 41.0 dB | met |
+| slicer_offset, sigma of 30 samples | <= 10 % of step | 2.84 % | | | met |
+| avg_pm_sens | >= 60 deg | 83.9 | 84.7 | 83.2 | met |
+| avg_pm_fast | >= 60 deg | 81.1 | 82.0 | 79.9 | met |
+| idd_sens | <= 12 uA | 5.78 uA | | | met |
+| idd_fast | <= 30 uA | 7.08 uA | | | met |
+| model_gain | +-2 dB | | | | model not in this run |
+| ctrl_bench, ctrl_reset | 0 | | | | bench not in this run |
+| ctrl_route, ctrl_slack_slow, ctrl_slack_fast | 0, >= 0 ns | | | | flow not in this run |
 
-The detector conversion gain at 20 mV is 0.575 V/V at tt, 0.715 V/V at
-ss_cold and 0.420 V/V at ff_hot (det_gain). Open items, with their reasons,
-are listed in signoff/pending.
+The project's own rows of the same run hold the glitch count of every
+packet bench and the idle channel at 0, with one miss: the stretch row
+fast_10mv_glitches counts 2 stray CHIP pulses at ff_hot. sq_det and bb_amp
+pass DRC, LVS and their own rows (SIGNOFF PASS for signoff/sq_det.toml and
+signoff/bb_amp.toml), and both planted faults were caught. Open items, with
+their reasons, are listed in signoff/pending.
 
 ## Layout
 
@@ -81,8 +86,9 @@ The project needs `signoff`, the sign-off command installed on the machine
 It also needs ngspice 45, Magic, the SKY130 PDK under $PDK_ROOT, GNU make,
 and Python 3.11 with numpy, scipy, pytest and gdstk, which .ci/run installs.
 
-The wall time of the whole signoff run is printed by `make test`. On the
-8-core machine of the run above it was 174 s, pytest and installs aside.
+The wall time of each signoff run is printed by `make test`. On the 8-core
+machine of the run above .ci/run took 442 s in all, of which the signoff
+run of the channel took 397 s.
 
 ## Contents
 
