@@ -107,8 +107,27 @@ fast-mismatch:
 	        --out build/records/fast_mismatch_$$corner || exit 1; \
 	done
 
-# datasheet curves (needs matplotlib)
+# datasheet curves (needs matplotlib), after make model-records
 plots:
 	signoff sim $(MAIN) packet_fast --corner tt --out build/plots/packet_fast
 	signoff sim $(MAIN) bb_ac --corner tt --out build/plots/bb_ac
+	for corner in tt ss_cold ff_hot; do \
+	    signoff sim $(MAIN) det_gain --corner $$corner --out build/plots/det_gain_$$corner || exit 1; \
+	done
 	$(PYTHON) scripts/plot_datasheet.py
+
+# model: parameters at each corner, then its long bit-error records, with
+# sq_det and bb_amp extracted and again with every block as schematic
+MODEL_CORNERS := tt ss_cold ff_hot
+
+.PHONY: model-records
+
+model-records:
+	for corner in $(MODEL_CORNERS); do \
+	    for view in extracted schematic; do \
+	        flag=$$( [ $$view = schematic ] && echo --schematic ); \
+	        signoff sim $(MAIN) model --corner $$corner $$flag --out build/records/model_$${view}_$$corner || exit 1; \
+	        $(PYTHON) -m ookwake.model_records build/records/model_$${view}_$$corner/spec/model/$$corner/channel.json \
+	            --out build/records/model_ber_$${view}_$$corner.csv || exit 1; \
+	    done; \
+	done

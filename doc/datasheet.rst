@@ -1,20 +1,32 @@
 OOK wake-up detection channel
 =============================
 
-1. Description
---------------
+1. Design
+---------
 
 The channel turns a differential IF burst from the mixer into a CMOS
 Manchester chip stream. A tied pair of common-source devices in weak
-inversion detects the square of the IF against an unsignalled replica. A
-resistively loaded NMOS pair amplifies the difference, with a MIM bank that
-sets the baseband pole of each range. An OTA-C follower takes the running
-mean of bbp as the threshold, and a comparator with hysteresis slices bbp
-against it. One reference current biases every branch, and EN low turns
-every branch off.
+inversion (M1a, M1b) takes the two IF phases on its gates and detects the
+square of the IF against an unsignalled replica, through a cascode into
+res_high_po loads, with a capacitor across the outputs that removes the
+IF. Its conversion gain follows from the Taylor coefficients of M1,
+Gc = (RL/4)(g_m2 + g_ds2 c1^2 + x11 c1) v, which sets the choice of an lvt
+device in weak inversion at 60 nA a unit. A resistively loaded NMOS pair
+(bb_amp) amplifies the difference by 11 to 14, with a switched MIM bank
+that sets the baseband pole of each range. A two-stage subthreshold OTA-C
+follower (avg_ota) takes the running mean of bbp as the threshold thr, and
+a comparator with hysteresis (slicer) slices bbp against it, with both trip
+points a few millivolts above thr so that CHIP rests low with no carrier.
+One reference current biases every branch, and EN low turns every branch
+off and holds CHIP low.
 
-2. Ports
---------
+Every figure below says whether it comes from the model, from the
+schematic, or from the extracted detector and gain stage (sq_det and
+bb_amp simulated from their layouts, the other blocks as schematic), and
+names the run that made it.
+
+2. Pins
+-------
 
 The top cell ook_wake has the following ports.
 
@@ -48,39 +60,133 @@ The top cell ook_wake has the following ports.
      - CMOS chip stream, high during a mark, low while EN is low, loaded by
        0.5 pF
 
-3. Start-up and range changes
------------------------------
+3. Timing
+---------
 
-After EN rises the threshold falls from VDD to the rest level of bbp, and a
-preamble sent before it has settled is lost. The warm-up depends on the
-range held while it falls, as the following table gives. The quick start
-holds RANGE high for at least 0.75 ms after EN and then takes it low, and the
-first sensitive preamble may follow 0.5 ms after that. A RANGE change needs
-no warm-up otherwise, because the rest level and gain of bbp are the same in
-both ranges.
+The table below gives the timing at the pins. Warm-ups are the times used
+by the runs named, which pass at the corners given.
 
 .. list-table::
    :header-rows: 1
 
-   * - Start
-     - Warm-up before the preamble
+   * - Parameter
+     - Fast range
+     - Sensitive range
      - Run
-   * - EN with RANGE high (fast)
-     - 0.75 ms
-     - packet_fast, 1.0 ms used, every corner
-   * - EN with RANGE high, RANGE low 0.75 ms later (quick sensitive start)
-     - 1.25 ms
-     - packet_sens, 1.5 ms used, tt
-   * - EN with RANGE low (direct sensitive start)
-     - 6.0 ms
-     - packet_sens_direct, tt
+   * - Chip time
+     - 25 us (20 kb/s)
+     - 250 us (2 kb/s)
+     -
+   * - EN rising to the first preamble chip, RANGE held
+     - 0.75 ms minimum, 1.0 ms used
+     - 6.0 ms (direct start)
+     - packet_fast, every corner; packet_sens_direct, tt
+   * - Quick sensitive start, EN with RANGE high, RANGE falling 0.75 ms
+       later, then the preamble
+     -
+     - 0.5 ms after RANGE falls (one chip, 0.25 ms, decoded at tt)
+     - packet_sens, tt (ss_cold and ff_hot recorded); seq_range_to_sens
+   * - RANGE rising one chip before a fast preamble
+     - decodes
+     -
+     - seq_range_to_fast, tt
+   * - Latency from IF chip edge to CHIP edge
+     - 4.7 to 6.1 us
+     - 24.5 to 30.3 us
+     - packet_fast, packet_sens and records (decoder latency)
+   * - Slicer delay
+     - 1.15 to 1.65 us
+     - 1.8 to 3.0 us
+     - slicer_dc, three corners
+   * - Averager time constant
+     - 78 to 104 us
+     - 655 to 872 us
+     - model bench, three corners
+   * - CHIP while EN is low
+     - held low (below 5 nV in the run)
+     - held low
+     - seq_en_drop, tt
 
-4. Characteristics
-------------------
+The threshold starts at VDD when EN rises and falls onto the rest level of
+bbp, so a preamble sent before it has settled is lost. A RANGE change needs
+no warm-up otherwise, because the rest level and gain of bbp are the same in
+both ranges, and the averager's output stage keeps its bias across the
+change.
+
+4. Operating ranges
+-------------------
+
+Both ranges are given side by side below, at tt unless noted. Sensitivity
+is the IF amplitude (differential peak) at a bit-error rate of 10^-3 from
+the model over 10^5 bits a point, with the model's parameters taken either
+from the schematic or with sq_det and bb_amp extracted (records of runs,
+section 8).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Fast range
+     - Sensitive range
+     - Source
+   * - Supply current, bias included (uA)
+     - 7.08
+     - 5.78
+     - extracted, idd, CI run
+   * - Supply current with no carrier, tt, ss_cold, ff_hot (uA)
+     - 7.29, 6.99, 7.61
+     - 5.75, 5.53, 5.99
+     - extracted, idle, CI run
+   * - Baseband -3 dB, tt (kHz)
+     - 45.2
+     - 4.87
+     - extracted, bb_ac, CI run
+   * - Warm-up from EN
+     - 0.75 ms
+     - 1.25 ms (quick) or 6.0 ms (direct)
+     - section 3
+   * - Noise at the slicer input, 1 Hz to 10 MHz (mV rms, .noise estimate)
+     - 1.65
+     - 0.99
+     - extracted, idle, CI run
+   * - Sensitivity at tt, schematic (mV)
+     - 10.8
+     - 10.4
+     - model
+   * - Sensitivity at tt, extracted (mV)
+     - 10.9
+     - 10.5
+     - model
+   * - Sensitivity over the three corners, extracted (mV)
+     - 9.8 to 12.9
+     - 9.2 to 13.6
+     - model
+   * - Bit errors at 20 mV
+     - 0 (every corner)
+     - 0 (tt; ss_cold and ff_hot recorded)
+     - extracted, packet_fast and packet_sens
+   * - Bit errors at 10 mV
+     - 0 (every corner, no noise)
+     -
+     - extracted, packet_fast_10mv
+
+The model's bit-error rate against amplitude is drawn below for both
+ranges at the three corners. The sensitive range gains little over the
+fast range, although its noise is lower, because the averager leaves thr
+3.0 to 3.6 mV above bbp in that range, on top of the slicer's idle offset.
+
+.. figure:: plots/bit_error_rate.png
+
+   Bit-error rate against IF amplitude (model, parameters with sq_det and
+   bb_amp extracted, make model-records). A point with no error in 10^5
+   bits is drawn at half an error.
+
+5. Characteristics over corners
+-------------------------------
 
 The figures below come from the whole ``signoff run`` that .ci/run made on
-a clean clone of commit 4d8ea04, with sq_det and bb_amp extracted and the
-other blocks as schematic.
+a clean clone of commit 4d8ea04 (extracted), and the model's agreement from
+the model bench (make model-records).
 
 .. list-table::
    :header-rows: 1
@@ -95,12 +201,22 @@ other blocks as schematic.
      - 0.715
      - 0.420
      - det_gain
+   * - Gc(40 mV) / Gc(20 mV)
+     - 2.020
+     -
+     -
+     - det_gain
+   * - Gc(10 MHz) / Gc(1 MHz) (dB)
+     - 0.03
+     - 0.005
+     - 0.07
+     - det_gain
    * - bb_amp differential gain
      - 12.9
      - 14.3
      - 11.0
      - bb_ac
-   * - Step at bbp for 20 mV, sensitive (mV)
+   * - Step at bbp for 20 mV (mV)
      - 73.5
      - 100.8
      - 45.9
@@ -125,35 +241,91 @@ other blocks as schematic.
      - 82.0, 84.7
      - 79.9, 83.2
      - stab
-   * - Supply current, sensitive and fast (uA)
-     - 5.78, 7.08
-     -
-     -
-     - idd
+   * - Smallest slicer hysteresis (mV, schematic)
+     - 3.52
+     - 3.08
+     - 2.28
+     - slicer_dc
+   * - Model over transistors, Gc at 20 mV (dB)
+     - 0.15
+     - 0.19
+     - 0.13
+     - model
 
-The residual slicer offset after the averager has a sigma of 2.84 % of the
-20 mV step over 30 mismatch samples at tt (offset). Both ranges decode
-20 mV packets with no bit error (packet_fast at every corner, packet_sens at
-tt), and the fast range also decodes 10 mV at every corner. With no carrier
-CHIP stays low, with no edge in either range at any corner (idle).
+The block benches were also run once at the crossed corners (fast and hot
+at 1.62 V, slow and cold at 1.98 V, tt at 0 C and 70 C, and passives
+against transistors), where every row held (records of runs, section 7).
+The conversion gain against amplitude is drawn below, the model's line with
+the transistor points at 20 and 40 mV.
 
-The fast-range packet at tt is shown below, with the threshold starting at
-the rest level of bbp and settling to the middle of the step over the
-preamble. Both figures are generated by scripts/plot_datasheet.py from runs
-of packet_fast and bb_ac at tt (``make plots``), made on the schematic
-before the cells were drawn.
+.. figure:: plots/conversion_gain.png
 
-.. figure:: plots/packet_fast_tt.png
-
-   Fast-range packet at 20 mV, bbp, thr and CHIP (schematic, tt).
+   Conversion gain at 1 MHz against IF amplitude (model and extracted,
+   make plots).
 
 .. figure:: plots/baseband_tt.png
 
-   Baseband response at bbp to a current into the detector outputs
-   (schematic, tt).
+   Baseband response at bbp to a current into the detector outputs, both
+   ranges (extracted, bb_ac at tt, make plots).
 
-5. Layout
----------
+.. figure:: plots/packet_fast_tt.png
+
+   Fast-range packet at 20 mV, bbp, thr and CHIP (extracted, packet_fast at
+   tt, make plots).
+
+6. Mismatch
+-----------
+
+The residual slicer offset after the averager settles has a sigma of
+2.84 % of the 20 mV step over 30 samples at tt (offset, CI run) and 4.58 %
+at ff_hot, where the step is smallest (records of runs, section 4). The
+averager's own offset sigma is 1.87 mV. With five samples each, the fast
+packet decodes with no bit error at ss_cold and ff_hot, and the idle
+channel stays low in four of five samples at tt, the fifth stopping on the
+bench's settling check (records of runs, sections 1 and 2). The detector's
+3 sigma offset of 20 mV at dp - dn costs no bit at ss_cold or ff_hot
+(records of runs, section 3).
+
+7. Control logic
+----------------
+
+ook_ctrl decodes EN and RANGE and gates CHIP. It is kit standard cells in
+the transistor runs (ip/ook_ctrl.spice) and SystemVerilog for the flow
+(rtl/ook_ctrl.sv). Its function is given in the next table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - EN
+     - RANGE
+     - ON, ONB
+     - FAST, FASTB
+     - CHIP
+   * - 0
+     - any
+     - 0, 1
+     - 0, 1
+     - 0
+   * - 1
+     - 0
+     - 1, 0
+     - 0, 1
+     - slicer output
+   * - 1
+     - 1
+     - 1, 0
+     - 1, 0
+     - slicer output
+
+The self-checking Icarus testbench runs the RTL and a gate-level netlist
+typed out of the SPICE cells against a truth-table model, with a reset
+test that fails on any unknown output. The stock OpenROAD flow on
+sky130hd routes the block with no violation and positive slack at the slow
+and fast corners with a 5 % derate (ctrl_sim and ctrl_flow, figures in the
+README).
+
+8. Layout and area
+------------------
 
 The detector and the gain stage are drawn by layout/draw.py from the kit's
 own device units (``make gds``) and signed off in signoff/sq_det.toml and
@@ -226,3 +398,9 @@ and the extracted figures are kept as the conservative ones.
 
    bb_amp, drawn (build/gds/bb_amp.gds, scripts/plot_layout.py).
 
+The averager, slicer, bias and logic are not drawn. The whole channel is
+estimated at about 0.12 mm2: the drawn cells (82,518 um2 together), the
+averager at about 31,000 um2 (twice its device area, with its 16 MIM units
+over the devices), the slicer and bias at about 1,500 um2 each, and the
+logic at 1,600 um2 (the core of its flow run). This is an estimate from the
+netlists, not a drawn figure.

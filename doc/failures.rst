@@ -208,3 +208,33 @@ any corner in either range (idle, packet_fast_10mv, schematic with sq_det
 and bb_amp extracted). The price is the hysteresis, which falls to 3.52,
 3.08 and 2.28 mV at tt, ss_cold and ff_hot (slicer_dc), and the 10 mV packet
 at ff_hot still shows two stray CHIP pulses (fast_10mv_glitches).
+
+21. Baseband of the model from single poles
+-------------------------------------------
+
+The model first took one pole at each range's -3 dB point, which put the
+fast bandwidth near 44 kHz against 38.3 kHz measured at ss_cold, because
+the detector output pole also shapes the response. A two-pole fit to the
+bbp response of bb_ac agrees within 0.5 % (model bench, three corners).
+
+22. Circuit faults that the model followed
+------------------------------------------
+
+The first candidates for the model's circuit fault were a VCAS diode tied
+to VSS and the IDET mirror at twice its width. The model read both moved
+operating points and still agreed with the transistors within 0.5 dB, so
+model_gain did not fail, and snr_sens stayed at 21.5 dB at ss_cold with the
+mirror at four times its width because the noise fell with the gain.
+Wider mirrors left the channel dead, and a crash is not a catch. The
+planted fault is the IDET mirror at four times its width, where bb_amp's
+tail leaves saturation at ss_cold and the step at bbp no longer follows the
+small-signal gain of the model (model_gain at -2.3 dB). Its margin is
+small, about 0.3 dB beyond the limit.
+
+23. Flow of the control logic
+-----------------------------
+
+The first flow run stopped at PDN-0185, because a 30 um core is too small
+for the metal-5 straps of the stock power grid. The die is 50 by 50 um
+with a 40 by 40 um core. The slack read from OpenSTA was first scaled by
+10^9, although it is already in ns, which gave 4.4e9 ns.

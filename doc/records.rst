@@ -252,3 +252,129 @@ either range, phase margin the smaller of the two ranges).
 The ratio Gc(40 mV)/Gc(20 mV) lay between 2.016 and 2.023 and VCAS between
 0.548 and 0.643 V. The narrowest margin is the sensitive bandwidth with
 high resistors and capacitors at ff (3.67 kHz against the 3 kHz floor).
+
+8. Model bit-error rate and sensitivity
+---------------------------------------
+
+``make model-records`` runs the model bench at tt, ss_cold and ff_hot,
+once with sq_det and bb_amp extracted and once with every block as
+schematic (``--schematic``), and then ookwake.model_records on the
+parameters of each run. Each point is 500 packets of 200 data bits
+(10^5 bits) with the noise of the .noise density at the slicer input,
+seed 1. Sensitivity is the IF amplitude (differential peak) at a bit-error
+rate of 10^-3, interpolated between points. The next table gives the
+bit-error rate with the cells extracted.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Range
+     - 8 mV
+     - 9 mV
+     - 10 mV
+     - 11 mV
+     - 12 mV
+     - 14 mV
+     - 16 mV
+   * - tt
+     - fast
+     - 0.39
+     - 0.107
+     - 1.5e-2
+     - 6.4e-4
+     - 2e-5
+     - 0
+     - 0
+   * - tt
+     - sensitive
+     - 0.71
+     - 0.156
+     - 1.0e-2
+     - 1.1e-4
+     - 0
+     - 0
+     - 0
+   * - ss_cold
+     - fast
+     - 0.105
+     - 1.4e-2
+     - 5.4e-4
+     - 1e-5
+     - 0
+     - 0
+     - 0
+   * - ss_cold
+     - sensitive
+     - 9.2e-2
+     - 3.6e-3
+     - 2e-5
+     - 0
+     - 0
+     - 0
+     - 0
+   * - ff_hot
+     - fast
+     - 1
+     - 0.71
+     - 0.36
+     - 0.114
+     - 2.0e-2
+     - 3e-5
+     - 0
+   * - ff_hot
+     - sensitive
+     - 1
+     - 1
+     - 0.79
+     - 0.39
+     - 0.116
+     - 3.6e-4
+     - 0
+
+The sensitivities that follow from these records are given below, in mV.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Fast, extracted
+     - Fast, schematic
+     - Sensitive, extracted
+     - Sensitive, schematic
+   * - tt
+     - 10.85
+     - 10.81
+     - 10.50
+     - 10.41
+   * - ss_cold
+     - 9.80
+     - 9.61
+     - 9.24
+     - 9.19
+   * - ff_hot
+     - 12.89
+     - 12.97
+     - 13.62
+     - 13.83
+
+The sensitive-range packet at 20 mV had no error in 10^6 data bits at
+every corner, in both views. Extraction moves the sensitivity by less than
+0.2 mV, because it lowers the bandwidth and the noise together. The
+sensitive range is no more sensitive than the fast range, although its
+noise is about 1.0 mV rms against 1.5 to 1.8 mV, because the averager
+leaves thr 3.0 to 3.6 mV above bbp in that range and the slicer's idle
+offset adds 3.8 to 4.4 mV to the upward trip point.
+
+The model and the transistors agree on conversion gain within 0.19 dB at
+every corner (model_gain). At 20 mV the model's step at bbp is 75.2, 103.4
+and 46.9 mV against 73.9, 101.2 and 46.2 mV from the transistors, the
+model being 1 to 2 % high because it uses the small-signal gain of bb_amp.
+Both decode every 20 mV packet. At 10 mV the transistor packets decode at
+every corner, while the model gives a bit-error rate of 1.5e-2 at tt and
+0.36 at ff_hot. The difference is noise: ngspice devices are silent in
+transient, so the transistor packets carry none, and the model adds the
+.noise density. At ff_hot the model also puts the 10 mV case on the edge
+without noise, since half its step at bbp (5.9 mV) lies below the upward
+trip point plus the averager offset (6.1 mV), while the transistor packet
+decodes with two stray pulses.

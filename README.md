@@ -70,6 +70,22 @@ The sensitive packet at typical, about three minutes:
 
     make sens
 
+The model bench at one corner, which prints the model's parameters, its
+agreement with the transistors (model.gain_error_db) and its sensitivity in
+each range, and the bit-error records of the model at three corners:
+
+    signoff sim signoff/ook_wake.toml model --corner tt
+    make model-records
+
+The control logic in Icarus (RTL and the gate-level netlist of its SPICE
+cells) and through the stock OpenROAD flow on sky130hd, each about a
+minute:
+
+    signoff sim signoff/ook_wake.toml ctrl_sim
+    signoff sim signoff/ook_wake.toml ctrl_flow
+
+The datasheet curves, after the model records, with ``make plots``.
+
 Records of long runs (doc/records.rst), each a make target: ``sequences``,
 ``idle-mismatch``, ``crossings``, ``offset-packets``, ``strong-packets``,
 ``offset-ff-hot``, ``noise-fast`` and ``sens-direct``.
@@ -83,8 +99,10 @@ configuration in signoff/ (CI runs this through .ci/run):
 
 The project needs `signoff`, the sign-off command installed on the machine
 (`signoff help`). Only a run whose last line is SIGNOFF PASS is signed off.
-It also needs ngspice 45, Magic, the SKY130 PDK under $PDK_ROOT, GNU make,
-and Python 3.11 with numpy, scipy, pytest and gdstk, which .ci/run installs.
+It also needs ngspice 45, Magic, Icarus Verilog, Yosys, OpenROAD with
+OpenSTA and KLayout, OpenROAD-flow-scripts in $FLOW_HOME, the SKY130 PDK
+under $PDK_ROOT, GNU make, and Python 3.11 with numpy, scipy, pytest and
+gdstk, which .ci/run installs (matplotlib only for ``make plots``).
 
 The wall time of each signoff run is printed by `make test`. On the 8-core
 machine of the run above .ci/run took 442 s in all, of which the signoff
@@ -95,11 +113,11 @@ run of the channel took 397 s.
 | Folder | What it holds |
 |---|---|
 | ip/ | one subcircuit a block, and the top cell ook_wake |
-| rtl/ | ook_ctrl in SystemVerilog |
+| rtl/ | ook_ctrl in SystemVerilog and its self-checking testbench |
 | bench/ | ngspice decks, one a bench, and their generated stimuli |
-| ookwake/ | chip decoder and waveform reader used by the packet benches |
+| ookwake/ | chip decoder, waveform reader, the model and its command bench |
 | signoff/ | sign-off configuration, the locked rows and the pending list |
 | layout/ | gdstk script of the drawn cells and the Magic script of their units |
-| scripts/ | generator of the packet stimuli, plot scripts |
+| scripts/ | packet stimuli, control-logic bench and flow, plot scripts |
 | tests/ | pytest cases, case files and planted faults |
 | doc/ | datasheet, design review, design failures and records of long runs |
