@@ -18,9 +18,9 @@ subcircuit at transistor level; the control logic is sky130_fd_sc_hd cells.
 ## Results
 
 The table gives the figures of the specification rows from the whole
-`signoff run` that .ci/run made on a clean clone of commit 4d8ea04 on
-2026-12-25 (verdict SIGNOFF OPEN: every failing row is a part still listed
-in signoff/pending). sq_det and bb_amp were simulated from their extracted
+`signoff run` that .ci/run made on a clean clone of commit 00b310a on
+2026-12-25, whose verdict was SIGNOFF PASS for every configuration. The
+analog figures equal those of the run of commit 4d8ea04 to every digit. sq_det and bb_amp were simulated from their extracted
 layouts and the other blocks from their schematics. signoff's own table
 calls every row "on the schematic" while any block is not drawn.
 
@@ -39,16 +39,37 @@ calls every row "on the schematic" while any block is not drawn.
 | avg_pm_fast | >= 60 deg | 81.1 | 82.0 | 79.9 | met |
 | idd_sens | <= 12 uA | 5.78 uA | | | met |
 | idd_fast | <= 30 uA | 7.08 uA | | | met |
-| model_gain | +-2 dB | | | | model not in this run |
-| ctrl_bench, ctrl_reset | 0 | | | | bench not in this run |
-| ctrl_route, ctrl_slack_slow, ctrl_slack_fast | 0, >= 0 ns | | | | flow not in this run |
+| model_gain, model over transistors | +-2 dB | 0.15 dB | 0.19 dB | 0.13 dB | met |
+| ctrl_bench, failures (RTL and cell netlist) | 0 | 0 | | | met |
+| ctrl_reset, unknown outputs | 0 | 0 | | | met |
+| ctrl_route, violations | 0 | 0 | | | met |
+| ctrl_slack_slow, ctrl_slack_fast | >= 0 ns | 4.28 ns, 4.43 ns | | | met |
 
 The project's own rows of the same run hold the glitch count of every
 packet bench and the idle channel at 0, with one miss: the stretch row
 fast_10mv_glitches counts 2 stray CHIP pulses at ff_hot. sq_det and bb_amp
 pass DRC, LVS and their own rows (SIGNOFF PASS for signoff/sq_det.toml and
-signoff/bb_amp.toml), and both planted faults were caught. Open items, with
-their reasons, are listed in signoff/pending.
+signoff/bb_amp.toml), and all four planted faults were caught (a bank
+switch swapped in bb_amp, the IDET mirror at four times its width, a
+replica drain bus cut in the sq_det layout, and CHIP gated by RANGE in the
+logic).
+
+The model predicts a sensitivity (IF amplitude at a bit-error rate of
+10^-3) of 10.9 mV in the fast range and 10.5 mV in the sensitive range at
+tt, and 9.2 to 13.6 mV over the three corners, with sq_det and bb_amp
+extracted (``make model-records``, doc/records.rst).
+
+## Open items
+
+The following are not met and stand in signoff/pending with their reasons
+and best figures. None is a locked row.
+
+| Item | Best figure | Reason |
+|---|---|---|
+| hysteresis_noise | 3.08 mV, 2.3 times the fast-range noise at ss_cold | the idle offset and the 10 mV stretch packet bound the upward trip point at ff_hot; three recorded attempts, best 6.20 mV at the cost of the 10 mV packet |
+| idle_mismatch | four of five samples at tt clean | the fifth stops on the idle bench's own settling check in the sensitive range |
+| fast_10mv_glitches (stretch) | 2 stray pulses at ff_hot, no bit error | the upward trip point at ff_hot sits at half the 10 mV step |
+| first_mark_late | no bit error, 1 late edge | strong or offset fast packets at ss_cold end the first preamble mark about a quarter chip late |
 
 ## Layout
 
@@ -105,8 +126,8 @@ under $PDK_ROOT, GNU make, and Python 3.11 with numpy, scipy, pytest and
 gdstk, which .ci/run installs (matplotlib only for ``make plots``).
 
 The wall time of each signoff run is printed by `make test`. On the 8-core
-machine of the run above .ci/run took 442 s in all, of which the signoff
-run of the channel took 397 s.
+machine of the run above .ci/run took 560 s in all, of which the signoff
+run of the channel took 516 s, with its three faults.
 
 ## Contents
 
