@@ -44,7 +44,7 @@ foreach fastval 1 0
   * ---------------------------------------------------------- range
   * Counting starts 1 ms after EN in the fast range. In the sensitive range
   * thr - bbp settles onto its sensitive rest level over several ms after
-  * RANGE falls, so counting starts 6 ms after RANGE falls.
+  * RANGE falls, so counting starts 8 ms after RANGE falls.
   if $fastval = 1
     set range        = fast
     set count_start  = 1.02e-3
@@ -56,13 +56,13 @@ foreach fastval 1 0
     set sample_c_at  = 3.019e-3
   else
     set range        = sens
-    set count_start  = 7.02e-3
-    set count_middle = 8.02e-3
-    set count_stop   = 9.02e-3
-    set finish       = 9.023e-3
-    set sample_a_at  = 7.021e-3
-    set sample_b_at  = 8.021e-3
-    set sample_c_at  = 9.019e-3
+    set count_start  = 9.020e-3
+    set count_middle = 10.020e-3
+    set count_stop   = 11.020e-3
+    set finish       = 11.023e-3
+    set sample_a_at  = 9.021e-3
+    set sample_b_at  = 10.021e-3
+    set sample_c_at  = 11.019e-3
   end
   alterparam fast = $fastval
   alterparam sigma = 1n

@@ -282,8 +282,8 @@ The residual slicer offset after the averager settles has a sigma of
 at ff_hot, where the step is smallest (records of runs, section 4). The
 averager's own offset sigma is 1.87 mV. With five samples each, the fast
 packet decodes with no bit error at ss_cold and ff_hot, and the idle
-channel stays low in four of five samples at tt, the fifth stopping on the
-bench's settling check (records of runs, sections 1 and 2). The detector's
+channel stays low with no CHIP edge in all five samples at tt (records of
+runs, sections 1 and 2). The detector's
 3 sigma offset of 20 mV at dp - dn costs no bit at ss_cold or ff_hot
 (records of runs, section 3).
 

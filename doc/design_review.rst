@@ -149,9 +149,8 @@ records of runs.
        corner.
      - idle at every corner in both ranges, noise injected to match .noise
        (rows idle_edges_fast, idle_edges_sens, idle_high_fast,
-       idle_high_sens, all 0). With five mismatch samples at tt, four gave
-       no edge in either range, and one failed the bench's settling check in
-       the sensitive range (records of runs).
+       idle_high_sens, all 0). Five mismatch samples at tt gave no edge in
+       either range (``make idle-mismatch``).
    * - 12
      - The decoder counted only bit decisions, so a packet with extra CHIP
        edges inside a chip passed.

@@ -238,3 +238,27 @@ The first flow run stopped at PDN-0185, because a 30 um core is too small
 for the metal-5 straps of the stock power grid. The die is 50 by 50 um
 with a 40 by 40 um core. The slack read from OpenSTA was first scaled by
 10^9, although it is already in ns, which gave 4.4e9 ns.
+
+24. Slow sensitive-range settling under mismatch
+------------------------------------------------
+
+With the idle window of the sensitive range starting 6 ms after RANGE fell,
+one of five mismatch samples at tt still drifted by 0.72 mV across the
+window and stopped on the idle bench's settling check (0.5 mV), so its
+sensitive figures were not judged. The fold mirrors of the averager run at
+about 1 nA a side in that range, and their larger area since note 19 slows
+the last millivolts of settling. The window now starts 8 ms after RANGE
+falls, where all five samples settle within 0.46 mV and stay low.
+
+25. Late first mark in strong fast packets
+------------------------------------------
+
+At ss_cold the first preamble mark of a 40 mV or 300 mV fast packet ends
+about a quarter chip late (records of runs, section 3), which the decoder
+counts as a glitch although every bit decodes. thr still rests at the space
+level in that chip, so bbp must fall from its largest step through almost
+the whole step before CHIP falls, at the fast-range baseband pole. With
+bb_amp's fast capacitors back at 15 um (scratch copy, bb_amp as schematic)
+the 40 mV packet showed no glitch and the 300 mV one still one, at the cost
+of the fast-range noise that the hysteresis already falls short of. The
+capacitors stay at 18 um and the case is listed in signoff/pending.

@@ -67,9 +67,8 @@ and best figures. None is a locked row.
 | Item | Best figure | Reason |
 |---|---|---|
 | hysteresis_noise | 3.08 mV, 2.3 times the fast-range noise at ss_cold | the idle offset and the 10 mV stretch packet bound the upward trip point at ff_hot; three recorded attempts, best 6.20 mV at the cost of the 10 mV packet |
-| idle_mismatch | four of five samples at tt clean | the fifth stops on the idle bench's own settling check in the sensitive range |
 | fast_10mv_glitches (stretch) | 2 stray pulses at ff_hot, no bit error | the upward trip point at ff_hot sits at half the 10 mV step |
-| first_mark_late | no bit error, 1 late edge | strong or offset fast packets at ss_cold end the first preamble mark about a quarter chip late |
+| first_mark_late | no bit error, 1 late edge | strong or offset fast packets at ss_cold end the first preamble mark about a quarter chip late; one recorded attempt (a wider fast range) cleared 40 mV but not 300 mV |
 
 ## Layout
 
