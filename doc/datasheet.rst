@@ -120,7 +120,7 @@ Both ranges are given side by side below, at tt unless noted. Sensitivity
 is the IF amplitude (differential peak) at a bit-error rate of 10^-3 from
 the model over 10^5 bits a point, with the model's parameters taken either
 from the schematic or with sq_det and bb_amp extracted (records of runs,
-section 8). "CI run" is the whole signoff run of commit 00b310a.
+section 8). "CI run" is the whole signoff run of commit b276ed9.
 
 .. list-table::
    :header-rows: 1
@@ -185,8 +185,8 @@ fast range, although its noise is lower, because the averager leaves thr
 -------------------------------
 
 The figures below come from the whole ``signoff run`` that .ci/run made on
-a clean clone of commit 00b310a (extracted), which repeated those of commit
-4d8ea04 to every digit, and the slicer hysteresis from slicer_dc on the
+a clean clone of commit b276ed9 (extracted), which repeated those of
+commits 4d8ea04 and 00b310a to every digit, and the slicer hysteresis from slicer_dc on the
 schematic (``signoff sim``).
 
 .. list-table::
@@ -324,7 +324,7 @@ test that fails on any unknown output. The stock OpenROAD flow on
 sky130hd routes the block with no violation, with a worst slack of
 4.28 ns at the slow corner and 4.43 ns at the fast corner with a 5 %
 derate against a 10 ns virtual clock (ctrl_sim and ctrl_flow, CI run of
-commit 00b310a).
+commit b276ed9).
 
 8. Layout and area
 ------------------

@@ -18,9 +18,10 @@ subcircuit at transistor level; the control logic is sky130_fd_sc_hd cells.
 ## Results
 
 The table gives the figures of the specification rows from the whole
-`signoff run` that .ci/run made on a clean clone of commit 00b310a on
+`signoff run` that .ci/run made on a clean clone of commit b276ed9 on
 2026-12-25, whose verdict was SIGNOFF PASS for every configuration. The
-analog figures equal those of the run of commit 4d8ea04 to every digit. sq_det and bb_amp were simulated from their extracted
+row figures equal those of the runs of commits 4d8ea04 and 00b310a to every
+digit. sq_det and bb_amp were simulated from their extracted
 layouts and the other blocks from their schematics. signoff's own table
 calls every row "on the schematic" while any block is not drawn.
 
@@ -125,8 +126,8 @@ under $PDK_ROOT, GNU make, and Python 3.11 with numpy, scipy, pytest and
 gdstk, which .ci/run installs (matplotlib only for ``make plots``).
 
 The wall time of each signoff run is printed by `make test`. On the 8-core
-machine of the run above .ci/run took 560 s in all, of which the signoff
-run of the channel took 516 s, with its three faults.
+machine of the run above .ci/run took 552 s in all, of which the signoff
+run of the channel took 504 s, with its three faults.
 
 ## Contents
 
