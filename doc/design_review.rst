@@ -5,7 +5,7 @@ The plan was reviewed before design work by reviewers who had only the
 specification and the plan, working concrete cases by hand. A second
 reading of the plan and the specification added two cases (items 9 and 10);
 each of those was then simulated on the first-cut schematic. Item 11 was
-found in the first-cut simulations. Rows 12 to 20 were found in the runs
+found in the first-cut simulations. Rows 12 to 22 were found in the runs
 that closed the corners, the sequences and the drawn cells, and in the
 review of the two-stage averager that replaced the single-stage one. The
 table below gives each finding, its severity, the fix and what covers it.
@@ -226,3 +226,18 @@ records of runs.
        boundaries. Listed in signoff/pending.
      - ``make strong-packets``, ``make offset-packets`` and
        ``make fast-mismatch`` at ss_cold (records of runs, section 3).
+   * - 21
+     - With bb_amp simulated from its layout, a planted fault that patched
+       only its schematic no longer reached any row, so the bank switch
+       fault went uncaught.
+     - blocks CI
+     - The fault patches the layout script as well and rebuilds the GDS.
+     - faults check of the signoff run (bank_switch_polarity caught by
+       bw_fast).
+   * - 22
+     - Under mismatch, the sensitive-range threshold of one sample still
+       drifted 0.72 mV across the idle window 6 ms after RANGE fell, so its
+       idle figures were not judged.
+     - degrades margin
+     - The idle window starts 8 ms after RANGE falls.
+     - idle at every corner (signoff run) and ``make idle-mismatch``.

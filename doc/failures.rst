@@ -1,9 +1,12 @@
 Design failures
 ===============
 
-Each note gives what failed, its cause and the fix. Figures are from the
-schematic at the corner named, from the design benches under bench/ run with
-``signoff sim``.
+Each note gives what failed, its cause and the fix. Figures come from the
+design benches under bench/ run with ``signoff sim`` at the corner named.
+Notes 1 to 14 are on the schematic. From note 15 on, sq_det and bb_amp are
+simulated from their extracted layouts and the other blocks from their
+schematics, unless a note says otherwise. Notes 21 to 23 concern the model
+and the flow of the control logic.
 
 1. M1 gain short of budget on the standard device
 -------------------------------------------------
@@ -236,8 +239,10 @@ small, about 0.3 dB beyond the limit.
 
 The first flow run stopped at PDN-0185, because a 30 um core is too small
 for the metal-5 straps of the stock power grid. The die is 50 by 50 um
-with a 40 by 40 um core. The slack read from OpenSTA was first scaled by
-10^9, although it is already in ns, which gave 4.4e9 ns.
+with a 40 by 40 um core. get_full_name on a list of ports stopped OpenSTA
+(error 2204), so the ports are named one at a time. The slack read from
+OpenSTA was first scaled by 10^9, although it is already in ns, which gave
+4.4e9 ns.
 
 24. Slow sensitive-range settling under mismatch
 ------------------------------------------------
@@ -262,3 +267,28 @@ bb_amp's fast capacitors back at 15 um (scratch copy, bb_amp as schematic)
 the 40 mV packet showed no glitch and the 300 mV one still one, at the cost
 of the fast-range noise that the hysteresis already falls short of. The
 capacitors stay at 18 um and the case is listed in signoff/pending.
+
+26. Circuit fault lost behind the extracted gain stage
+------------------------------------------------------
+
+Once bb_amp was simulated from its layout, the planted bank switch fault,
+which patched only ip/bb_amp.spice, no longer reached bw_fast, and the
+faults check of the CI run of commit 697f7e0 failed: no item of bw_fast
+went from pass to fail. The patch now swaps FAST and FASTB in the layout
+script as well, and the fault rebuilds the GDS (``make gds``). bw_fast then
+reads 4.9 kHz at tt and fails, as it should.
+
+27. Threshold not held by an initial condition
+----------------------------------------------
+
+The first seq_thr_rail deck set thr to VSS with .ic, but the reset switch
+of the averager pulled thr back to 1.17 V before EN rose, so the case was
+never run. The deck holds thr at the rail through a switch that opens 1 us
+before EN instead, and prints thr at that moment (36 uV at VSS).
+
+28. Two records in one folder
+-----------------------------
+
+``make offset-ff-hot`` and ``make offset-packets`` both wrote
+build/records/offset_ff_hot, so each run emptied the other's results. The
+30-sample offset record now goes to build/records/offset_mc_ff_hot.

@@ -3,7 +3,8 @@
 Analog IP for the detection channel of a low-power wake-up receiver on SKY130
 at 1.8 V. It takes a 20 mV differential IF burst (1 to 10 MHz, Manchester OOK
 at 2 kb/s or 20 kb/s) from the mixer and delivers a CMOS chip stream at CHIP,
-drawing 5.8 uA in the sensitive range (idd at tt in the run below). Every block is a hand-written SPICE
+drawing 5.8 uA in the sensitive range (idd at tt, sq_det and bb_amp
+extracted, in the run below). Every block is a hand-written SPICE
 subcircuit at transistor level; the control logic is sky130_fd_sc_hd cells.
 
 ```
