@@ -6,7 +6,7 @@ PYTHON  ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 MAIN    := signoff/ook_wake.toml
 
-.PHONY: test pytest signoff gds stim sens fast pending offset-packets sens-direct strong-packets offset-ff-hot noise-fast plots \
+.PHONY: test pytest signoff gds stim sens fast pending offset-packets sens-direct strong-packets offset-ff-hot noise-fast plots layout-plots \
         crossings sequences idle-mismatch seq-thr-rail seq-range seq-en-drop sens-corners fast-long fast-mismatch
 
 # unit tests, then the whole sign-off
@@ -33,6 +33,11 @@ gds:
 	mkdir -p build/gds/units
 	cd build/gds/units && magic -dnull -noconsole -rcfile $(MAGICRC) ../../../layout/units.tcl > magic.log
 	$(PYTHON) layout/draw.py
+
+# PNG views of the drawn cells, doc/plots/CELL_layout.png from build/gds/CELL.gds
+# (needs KLayout's Python module, klayout.lay)
+layout-plots: gds
+	$(PYTHON) scripts/plot_layout.py
 
 # generated stimuli and cases
 stim:
@@ -106,6 +111,63 @@ fast-mismatch:
 	    signoff sim $(MAIN) packet_fast --corner $$corner --samples 5 \
 	        --out build/records/fast_mismatch_$$corner || exit 1; \
 	done
+
+# noisy packets against the model: the model picks two amplitudes a corner
+# (about 8 % and 3 % bit-error rate), the noisy packet bench runs at each,
+# and each decoded error count is compared with the model's expectation.
+# Fast range at every model corner, sensitive range at tt over SENS_SEEDS
+# packets. Every run has its own folder, so make -j spreads them over cores.
+NOISY         := build/records/noisy
+NOISY_CORNERS := tt ss_cold ff_hot
+NOISY_LEVELS  := 8pct 3pct
+SENS_SEEDS    ?= 2
+
+NOISY_CASES   := $(foreach corner,$(NOISY_CORNERS),$(foreach level,$(NOISY_LEVELS),fast/$(corner)/$(level))) \
+                 $(foreach level,$(NOISY_LEVELS),sens/tt/$(level))
+NOISY_TABLES  := $(NOISY_CASES:%=$(NOISY)/%.csv)
+
+model_channel  = build/records/model_extracted_$(1)/spec/model/$(1)/channel.json
+noisy_seeds    = $(if $(filter sens,$(1)),$(shell seq $(SENS_SEEDS)),1)
+noisy_part     = $(word $(1),$(subst /, ,$*))
+
+.PHONY: noisy-packets
+
+noisy-packets: $(NOISY_TABLES)
+	$(PYTHON) -m ookwake.noisy summary $^ --out $(NOISY)/summary.csv
+
+# case RANGE/CORNER/LEVEL: model, amplitudes, runs, comparison
+$(foreach case,$(NOISY_CASES), \
+    $(eval $(NOISY)/$(dir $(case))amplitudes.txt: $(call model_channel,$(word 2,$(subst /, ,$(case))))) \
+    $(foreach seed,$(call noisy_seeds,$(firstword $(subst /, ,$(case)))), \
+        $(eval $(NOISY)/$(case)/s$(seed).log: $(NOISY)/$(dir $(case))amplitudes.txt) \
+        $(eval $(NOISY)/$(case).csv: $(NOISY)/$(case)/s$(seed).log)))
+
+# model parameters of a corner, kept from model-records where present
+build/records/model_extracted_%/channel.json:
+	signoff sim $(MAIN) model --corner $(firstword $(subst /, ,$*)) \
+	    --out build/records/model_extracted_$(firstword $(subst /, ,$*))
+
+# RANGE/CORNER/amplitudes.txt
+$(NOISY)/%/amplitudes.txt:
+	$(PYTHON) -m ookwake.noisy choose $< --range $(*D) --out $@
+
+# RANGE/CORNER/LEVEL/sSEED.log, beside the run's folder
+$(NOISY)/%.log:
+	mkdir -p $(@D)
+	amplitude=$$(sed -n 's/^amp_$(call noisy_part,3) = //p' $<); \
+	test -n "$$amplitude" || { echo "no amp_$(call noisy_part,3) in $<" >&2; exit 1; }; \
+	signoff sim $(MAIN) packet_noisy_$(call noisy_part,1) --corner $(call noisy_part,2) -j 1 \
+	    --at amp=$$amplitude --at seed=$(patsubst s%,%,$(*F)) --out $(NOISY)/$* > $@.part
+	mv $@.part $@
+	grep -h '^packet_noisy' $@
+
+# RANGE/CORNER/LEVEL.csv from the decoded runs of the case
+$(NOISY)/%.csv:
+	amplitude=$$(sed -n 's/^amp_$(*F) = //p' $(NOISY)/$(*D)/amplitudes.txt); \
+	test -n "$$amplitude" || { echo "no amp_$(*F) in $(NOISY)/$(*D)/amplitudes.txt" >&2; exit 1; }; \
+	$(PYTHON) -m ookwake.noisy compare $(call model_channel,$(call noisy_part,2)) --range $(call noisy_part,1) \
+	    --amplitude $$amplitude --decoded $(patsubst %.log,%/spec/*/*/post.log,$^) \
+	    --sent bench/stim/packet_noisy_$(call noisy_part,1).bits --corner $(call noisy_part,2) --out $@
 
 # datasheet curves (needs matplotlib), after make model-records
 plots:

@@ -12,7 +12,13 @@ bb_alone  gain stage alone between detector loads and slicer load
 * supply, bias and range
 * ----------------------------------------------------------------------------
 vdd    vdd   0     {vdd}
-ibb    vdd   ibb   0.25u
+* NTAIL from a copy of the bias block's tail diode and its four source units
+ibb    vdd   ntail 0.25u
+xmtd   ntail ntail nts   0     sky130_fd_pr__nfet_01v8 w=2 l=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xrtd0  nts   rtd1  0     sky130_fd_pr__res_high_po w=0.35 l=161.5
+xrtd1  rtd1  rtd2  0     sky130_fd_pr__res_high_po w=0.35 l=161.5
+xrtd2  rtd2  rtd3  0     sky130_fd_pr__res_high_po w=0.35 l=161.5
+xrtd3  rtd3  0     0     sky130_fd_pr__res_high_po w=0.35 l=161.5
 vfast  fast  0     {vdd*fast}
 vfastb fastb 0     {vdd*(1-fast)}
 
@@ -38,7 +44,7 @@ iacn   dn    0     dc 0 ac 0.5
 * ----------------------------------------------------------------------------
 * gain stage and its load
 * ----------------------------------------------------------------------------
-xdut   vdd 0 dp dn bbp bbn ibb fast fastb bb_amp
+xdut   vdd 0 dp dn bbp bbn ntail fast fastb bb_amp
 xcload bbp   0     sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
 
 .control

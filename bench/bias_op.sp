@@ -11,64 +11,69 @@ vbias  vbias  0     {vdd}
 iref   vdd    ibias dc 1u
 
 * ---------------------------------------------------------------- controls
-* ON rises at 20 us from a cold start, FAST at 100 us, both fall at 200 us.
-von    on     0     pulse(0 {vdd} 20u 10n 10n 180u 1)
-vonb   onb    0     pulse({vdd} 0 20u 10n 10n 180u 1)
-vfast  fast   0     pulse(0 {vdd} 100u 10n 10n 100u 1)
-vfastb fastb  0     pulse({vdd} 0 100u 10n 10n 100u 1)
+* ON rises at 20 us from a cold start, FAST at 1 ms, both fall at 2 ms. The
+* filtered gate lines settle in a few hundred us.
+von    on     0     pulse(0 {vdd} 20u 10n 10n 1.98m 1)
+vonb   onb    0     pulse({vdd} 0 20u 10n 10n 1.98m 1)
+vfast  fast   0     pulse(0 {vdd} 1m 10n 10n 1m 1)
+vfastb fastb  0     pulse({vdd} 0 1m 10n 10n 1m 1)
 
 * ---------------------------------------------------------------- device
-xdut   vbias 0 ibias on onb fast fastb vcas idet ibb iavg iavo isl bias
+xdut   vbias 0 ibias on onb fast fastb vcas idet ntail iavg iavo isl bias
 
 * ---------------------------------------------------------------- loads
 vmdet  idet   ldet  0
-vmbb   ibb    lbb   0
 vmavg  iavg   lavg  0
 vmavo  iavo   lavo  0
 vmsl   isl    lsl   0
 * The ISL load copies the slicer's own diode.
 xldet  ldet   ldet  0 0 sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xlbb   lbb    lbb   0 0 sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* NTAIL drives one bb_amp tail unit with its share of RS, so ibb is a
+* quarter of the tail current.
+vmbb   vbias  lbb   0
+xlbb   lbb    ntail lbs 0 sky130_fd_pr__nfet_01v8 w=2 l=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xlbr   lbs    0     0   sky130_fd_pr__res_high_po w=0.35 l=646
 xlavg  lavg   lavg  0 0 sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xlavo  lavo   lavo  0 0 sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xlsl   lsl    lsl   0 0 sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 .control
-tran 20n 300u 0 0.5u
+tran 20n 2.3m 0 0.5u
 
 * ---------------------------------------------------------------- sensitive
-meas tran idet_sens  avg i(vmdet) from=80u  to=95u
-meas tran ibb_sens   avg i(vmbb)  from=80u  to=95u
-meas tran iavg_sens  avg i(vmavg) from=80u  to=95u
-meas tran iavo_sens  avg i(vmavo) from=80u  to=95u
-meas tran isl_sens   avg i(vmsl)  from=80u  to=95u
-meas tran vcas_sens  avg v(vcas)  from=80u  to=95u
-meas tran ivdd_sens  avg i(vbias) from=80u  to=95u
+meas tran idet_sens  avg i(vmdet) from=0.8m to=0.95m
+meas tran ibb_sens   avg i(vmbb)  from=0.8m to=0.95m
+meas tran iavg_sens  avg i(vmavg) from=0.8m to=0.95m
+meas tran iavo_sens  avg i(vmavo) from=0.8m to=0.95m
+meas tran isl_sens   avg i(vmsl)  from=0.8m to=0.95m
+meas tran vcas_sens  avg v(vcas)  from=0.8m to=0.95m
+meas tran ivdd_sens  avg i(vbias) from=0.8m to=0.95m
 
 * ---------------------------------------------------------------- fast
-meas tran idet_fast  avg i(vmdet) from=180u to=195u
-meas tran ibb_fast   avg i(vmbb)  from=180u to=195u
-meas tran iavg_fast  avg i(vmavg) from=180u to=195u
-meas tran iavo_fast  avg i(vmavo) from=180u to=195u
-meas tran isl_fast   avg i(vmsl)  from=180u to=195u
-meas tran vcas_fast  avg v(vcas)  from=180u to=195u
-meas tran ivdd_fast  avg i(vbias) from=180u to=195u
+meas tran idet_fast  avg i(vmdet) from=1.8m to=1.95m
+meas tran ibb_fast   avg i(vmbb)  from=1.8m to=1.95m
+meas tran iavg_fast  avg i(vmavg) from=1.8m to=1.95m
+meas tran iavo_fast  avg i(vmavo) from=1.8m to=1.95m
+meas tran isl_fast   avg i(vmsl)  from=1.8m to=1.95m
+meas tran vcas_fast  avg v(vcas)  from=1.8m to=1.95m
+meas tran ivdd_fast  avg i(vbias) from=1.8m to=1.95m
 
 * ---------------------------------------------------------------- disabled
-* Averages from 80 us after ON falls, because the transient's numerical
+* Averages from 200 us after ON falls, because the transient's numerical
 * spikes would set a max.
-meas tran idet_off   avg i(vmdet) from=280u to=300u
-meas tran ibb_off    avg i(vmbb)  from=280u to=300u
-meas tran iavg_off   avg i(vmavg) from=280u to=300u
-meas tran iavo_off   avg i(vmavo) from=280u to=300u
-meas tran isl_off    avg i(vmsl)  from=280u to=300u
-meas tran ivdd_off   avg i(vbias) from=280u to=300u
+meas tran idet_off   avg i(vmdet) from=2.2m to=2.3m
+meas tran ibb_off    avg i(vmbb)  from=2.2m to=2.3m
+meas tran iavg_off   avg i(vmavg) from=2.2m to=2.3m
+meas tran iavo_off   avg i(vmavo) from=2.2m to=2.3m
+meas tran isl_off    avg i(vmsl)  from=2.2m to=2.3m
+meas tran ivdd_off   avg i(vbias) from=2.2m to=2.3m
 
 * ---------------------------------------------------------------- start-up
 * Time from ON rising to 90 % of each current, and to 0.5 V on VCAS
 meas tran t_det  when i(vmdet)=0.225u rise=1 from=20u
 meas tran t_avg  when i(vmavg)=9n     rise=1 from=20u
 meas tran t_sl   when i(vmsl)=0.1125u rise=1 from=20u
+meas tran t_bb   when i(vmbb)=0.225u  rise=1 from=20u
 meas tran t_vcas when v(vcas)=0.5     rise=1 from=20u
 
 let idet_sens_ua  = idet_sens * 1e6
@@ -104,10 +109,12 @@ echo "branch_off_na = $&branch_off_na"
 let start_det_us  = (t_det - 20u) * 1e6
 let start_avg_us  = (t_avg - 20u) * 1e6
 let start_sl_us   = (t_sl - 20u) * 1e6
+let start_bb_us   = (t_bb - 20u) * 1e6
 let start_vcas_us = (t_vcas - 20u) * 1e6
 echo "start_det_us = $&start_det_us"
 echo "start_avg_us = $&start_avg_us"
 echo "start_sl_us = $&start_sl_us"
+echo "start_bb_us = $&start_bb_us"
 echo "start_vcas_us = $&start_vcas_us"
 .endc
 

@@ -2,8 +2,13 @@ det_alone
 * ----------------------------------------------------------------------------
 * det_alone.sp  conversion gain of sq_det on its own
 * ----------------------------------------------------------------------------
-* IDET and VCAS stand for the bias block at its typical values (0.25 uA,
-* 0.60 V). The outputs carry 1.4 pF a side for the bb_amp inputs.
+* IDET and VCAS come from the bias block, wired as in ook_wake (IBIAS 1 uA,
+* enabled, fast range), so VCAS follows the corner (0.641 V at ss_cold)
+* rather than a fixed 0.60 V. signoff/sq_det.toml supplies only sq_det, so
+* the deck includes the bias schematic itself. The outputs carry 1.4 pF a
+* side for the bb_amp inputs.
+
+.include ../ip/bias.spice
 
 .param amp=0.02 freq=1e6 ton=10u
 
@@ -11,9 +16,13 @@ det_alone
 * supply and bias
 * ----------------------------------------------------------------------------
 vdd    vdd   0     {vdd}
-idet   vdd   idet  0.25u
-vcasr  vcasr 0     0.6
-rcas   vcasr vcas  10k
+ibias  vdd   ibias 1u
+von    on    0     {vdd}
+vonb   onb   0     0
+vfast  fast  0     {vdd}
+vfastb fastb 0     0
+* The outputs that feed the other blocks sink to ground.
+xbias  vdd 0 ibias on onb fast fastb vcas idet 0 0 0 0 bias
 
 * ----------------------------------------------------------------------------
 * IF drive, 1 kohm a side, 1 us ramp
@@ -35,12 +44,13 @@ cldn   dn    0     1.4p
 
 .control
 set num_threads=1
-save v(dp) v(dn)
+save v(dp) v(dn) v(vcas)
 tran 5n 40u 0 10n
 let vout = v(dn) - v(dp)
 meas tran vout0 avg vout from=5u to=10u
 meas tran vout20 avg vout from=30u to=40u
 meas tran vdp0 avg v(dp) from=5u to=10u
+meas tran vcas0 avg v(vcas) from=5u to=10u
 let gc20 = (vout20 - vout0)/0.02
 let vdpmv = vdp0*1000
 echo "gc_20mv = $&gc20"

@@ -2,7 +2,7 @@ det_offset
 * ----------------------------------------------------------------------------
 * det_offset.sp  detector output offset under mismatch
 * ----------------------------------------------------------------------------
-* Ideal sources stand for the bias block (IDET, VCAS, IBB) and ook_ctrl
+* Ideal sources stand for the bias block (IDET, VCAS, NTAIL) and ook_ctrl
 * (FAST, FASTB). Run with --samples N for the mismatch spread of dp - dn.
 
 vdd   vdd  0 {vdd}
@@ -15,8 +15,14 @@ rifn  ifsn ifn 1k
 iinj  dp 0 dc 0 ac 0
 xdut  vdd 0 ifp ifn dp dn idet vcas sq_det
 btk   tk 0 v=temper+273.15
-xbb   vdd 0 dp dn bbp bbn ibb fast fastb bb_amp
-iibb  vdd  ibb  0.25u
+xbb   vdd 0 dp dn bbp bbn ntail fast fastb bb_amp
+* NTAIL from a copy of the bias block's tail diode and its four source units
+iibb   vdd   ntail 0.25u
+xmtd   ntail ntail nts   0     sky130_fd_pr__nfet_01v8 w=2 l=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xrtd0  nts   rtd1  0     sky130_fd_pr__res_high_po w=0.35 l=161.5
+xrtd1  rtd1  rtd2  0     sky130_fd_pr__res_high_po w=0.35 l=161.5
+xrtd2  rtd2  rtd3  0     sky130_fd_pr__res_high_po w=0.35 l=161.5
+xrtd3  rtd3  0     0     sky130_fd_pr__res_high_po w=0.35 l=161.5
 vfast fast 0    {vdd}
 vfstb fastb 0   0
 

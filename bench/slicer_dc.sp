@@ -36,6 +36,10 @@ let hyst_max = 0
 let mid_worst = 0
 let up_mv = 0
 let down_mv = 0
+let up_fast = 0
+let down_fast = 0
+let up_sens = 0
+let down_sens = 0
 let out_top = 0
 let hyst = 0
 let mid = 0
@@ -46,12 +50,13 @@ let idd = 0
 * Each sweep is a slow ramp of 20 mV/ms, up and then down, read in a
 * transient. A DC sweep under the simulator's HSPICE compatibility mode lands
 * on the unstable branch inside the hysteresis window and reports it negative.
+* The 0.5 us step resolves a trip point to 10 uV.
 alter @vrise[pulse] = [ -20m 20m 10u 2m 2m 10u 5m ]
 foreach isl 0.125u 0.375u
   alter iisl dc = $isl
-  foreach dv 0.75 0.55 0.35 0.20 0.05
+  foreach dv 0.75 0.50 0.35 0.20 0.05
     alter vthr dc = $dv
-    tran 1u 4.02m 0 2u
+    tran 0.5u 4.02m 0 0.5u
     meas tran t_up   when v(out)=v(half) rise=1
     meas tran t_down when v(out)=v(half) fall=1
     let up_mv   = -20 + 40 * (t_up - 10u) / 2m
@@ -68,11 +73,45 @@ foreach isl 0.125u 0.375u
     if abs(mid) > abs(mid_worst)
       let mid_worst = mid
     end
+    if $dv = 0.50
+      if $isl = 0.125u
+        let up_sens = up_mv
+        let down_sens = down_mv
+      else
+        let up_fast = up_mv
+        let down_fast = down_mv
+      end
+    end
   end
 end
 echo "hyst_mv = $&hyst_min"
 echo "hyst_max_mv = $&hyst_max"
 echo "trip_mid_mv = $&mid_worst"
+echo "trip_up_fast_mv = $&up_fast"
+echo "trip_down_fast_mv = $&down_fast"
+echo "trip_up_sens_mv = $&up_sens"
+echo "trip_down_sens_mv = $&down_sens"
+
+* ---------------------------------------------------------------- bottom of range
+* A strong mark can pull both inputs down to VDD - 1.05 V. These trip points
+* stay out of hyst_mv and trip_mid_mv, which cover the normal range.
+alter vthr dc = 1.05
+alter iisl dc = 0.125u
+tran 0.5u 4.02m 0 0.5u
+meas tran t_up   when v(out)=v(half) rise=1
+meas tran t_down when v(out)=v(half) fall=1
+let up_mv   = -20 + 40 * (t_up - 10u) / 2m
+let down_mv = 20 - 40 * (t_down - 2.02m) / 2m
+echo "bottom_up_sens_mv = $&up_mv"
+echo "bottom_down_sens_mv = $&down_mv"
+alter iisl dc = 0.375u
+tran 0.5u 4.02m 0 0.5u
+meas tran t_up   when v(out)=v(half) rise=1
+meas tran t_down when v(out)=v(half) fall=1
+let up_mv   = -20 + 40 * (t_up - 10u) / 2m
+let down_mv = 20 - 40 * (t_down - 2.02m) / 2m
+echo "bottom_up_fast_mv = $&up_mv"
+echo "bottom_down_fast_mv = $&down_mv"
 
 * ---------------------------------------------------------------- delay and current
 * Steps of 25 mV either side of INM overdrive each trip point by at least
@@ -116,8 +155,11 @@ alter vthr dc = 0.5
 * ---------------------------------------------------------------- slow ramp
 * 40 mV/ms across the window in each direction at the fast-range current.
 * crowbar_ua is the supply peak above the higher static state, and
-* load_crowbar_ua the same for the and2 input.
+* load_crowbar_ua the same for the and2 input. The output edges last tens of
+* ns, so the truncation error tolerance is tightened to place time points on
+* them. At the default the edges fall between points and the peaks read low.
 alter @vrise[pulse] = [ -20m 20m 100u 1m 1m 100u 3m ]
+option trtol=1
 tran 20n 2.3m 0 0.1u
 meas tran ramp_up   when v(out)=v(half) rise=1
 meas tran ramp_down when v(out)=v(half) fall=1
@@ -130,6 +172,7 @@ let crowbar = (-peak - max(-low_state, -hi_state)) * 1e6
 let load_crowbar = (-load_peak + load_hi) * 1e6
 echo "crowbar_ua = $&crowbar"
 echo "load_crowbar_ua = $&load_crowbar"
+option trtol=7
 
 * ---------------------------------------------------------------- disabled
 * ISL is removed as well, because the bias block turns it off with ONB.

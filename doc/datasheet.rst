@@ -64,7 +64,12 @@ The top cell ook_wake has the following ports.
 ---------
 
 The table below gives the timing at the pins. Warm-ups are the times used
-by the runs named, which pass at the corners given.
+by the runs named, which pass at the corners given. Each run names its view:
+extracted is the channel with sq_det and bb_amp simulated from their
+layouts and the other blocks as schematic; the averager and slicer are not
+drawn, so their own figures are schematic. "CI run" is the whole signoff
+run of commit b276ed9; make targets are records of long runs
+(doc/records.rst).
 
 .. list-table::
    :header-rows: 1
@@ -76,36 +81,41 @@ by the runs named, which pass at the corners given.
    * - Chip time
      - 25 us (20 kb/s)
      - 250 us (2 kb/s)
-     -
+     - specification, used by every packet bench
    * - EN rising to the first preamble chip, RANGE held
-     - 0.75 ms minimum, 1.0 ms used
+     - 1.0 ms
      - 6.0 ms (direct start)
-     - packet_fast, every corner; packet_sens_direct, tt
-   * - Quick sensitive start, EN with RANGE high, RANGE falling 0.75 ms
+     - extracted: packet_fast, every corner (CI run); packet_sens_direct,
+       tt (``make sens-direct``)
+   * - Quick sensitive start, EN with RANGE high, RANGE falling 1.0 ms
        later, then the preamble
      -
-     - 0.5 ms after RANGE falls (one chip, 0.25 ms, decoded at tt)
-     - packet_sens, tt (ss_cold and ff_hot recorded); seq_range_to_sens
+     - 0.5 ms after RANGE falls, 1.5 ms after EN (also one chip, 0.25 ms,
+       after RANGE falls 1.25 ms after EN, decoded at tt)
+     - extracted: packet_sens, tt (CI run), ss_cold and ff_hot
+       (``make sens-corners``); seq_range_to_sens, tt (``make seq-range``)
    * - RANGE rising one chip before a fast preamble
      - decodes
      -
-     - seq_range_to_fast, tt
+     - extracted: seq_range_to_fast, tt (``make seq-range``)
    * - Latency from IF chip edge to CHIP edge
      - 4.7 to 6.1 us
      - 24.5 to 30.3 us
-     - packet_fast, packet_sens and records (decoder latency)
+     - extracted: decoder latency of packet_fast and packet_sens (CI run)
+       and of ``make sens-corners``, ``make seq-range`` and
+       ``make sens-direct``
    * - Slicer delay
      - 1.15 to 1.65 us
      - 1.8 to 3.0 us
-     - slicer_dc, three corners
+     - schematic: slicer_dc, three corners
    * - Averager time constant
      - 78 to 104 us
      - 655 to 872 us
-     - model bench, three corners
+     - schematic averager: model bench (model), three corners
    * - CHIP while EN is low
      - held low (below 5 nV in the run)
      - held low
-     - seq_en_drop, tt
+     - extracted: seq_en_drop, tt (``make seq-en-drop``)
 
 The threshold starts at VDD when EN rises and falls onto the rest level of
 bbp, so a preamble sent before it has settled is lost. A RANGE change needs
@@ -142,8 +152,8 @@ section 8). "CI run" is the whole signoff run of commit b276ed9.
      - 4.87
      - extracted, bb_ac, CI run
    * - Warm-up from EN
-     - 0.75 ms
-     - 1.25 ms (quick) or 6.0 ms (direct)
+     - 1.0 ms
+     - 1.5 ms (quick) or 6.0 ms (direct)
      - section 3
    * - Noise at the slicer input, 1 Hz to 10 MHz (mV rms, .noise estimate)
      - 1.65
@@ -280,7 +290,9 @@ the transistor points at 20 and 40 mV.
 The residual slicer offset after the averager settles has a sigma of
 2.84 % of the 20 mV step over 30 samples at tt (offset, CI run) and 4.58 %
 at ff_hot, where the step is smallest (records of runs, section 4). The
-averager's own offset sigma is 1.87 mV. With five samples each, the fast
+averager's own offset sigma is 1.87 mV; the run that made it is not
+recorded (the records of runs do not hold it, and design failures, note
+19, gives it without naming its run). With five samples each, the fast
 packet decodes with no bit error at ss_cold and ff_hot, and the idle
 channel stays low with no CHIP edge in all five samples at tt (records of
 runs, sections 1 and 2). The detector's
@@ -386,19 +398,21 @@ signoff/bb_amp.toml, to VSS unless noted).
      - 20
      - 84 (858 with the 771 fF between them)
 
-Magic also extracts about 0.6 fF per um of MIM perimeter between the two
-plates (1,352 fF across each Cc, 771 fF across the range bank), on top of
-the perimeter term of the kit's MIM model, so the extracted cells may carry
-that capacitance twice. It lowers the extracted bandwidths by 5 to 10 %,
-and the extracted figures are kept as the conservative ones.
+Magic also extracts capacitance between the two plates of each MIM
+(1,352 fF across each Cc, 771 fF across the range bank), beside the kit's
+MIM model. It is Magic's metal 4 over metal 3 overlap capacitance, about
+4 % of the MIM capacitance. It lowers the extracted bandwidths by 5 to
+10 %, and the extracted figures are kept as the conservative ones.
 
 .. figure:: plots/sq_det_layout.png
 
-   sq_det, drawn (build/gds/sq_det.gds, scripts/plot_layout.py).
+   sq_det, drawn (build/gds/sq_det.gds, scripts/plot_layout.py,
+   make layout-plots).
 
 .. figure:: plots/bb_amp_layout.png
 
-   bb_amp, drawn (build/gds/bb_amp.gds, scripts/plot_layout.py).
+   bb_amp, drawn (build/gds/bb_amp.gds, scripts/plot_layout.py,
+   make layout-plots).
 
 The averager, slicer, bias and logic are not drawn. The whole channel is
 estimated at about 0.12 mm2: the drawn cells (82,518 um2 together), the

@@ -14,7 +14,7 @@ hand calculations. All other figures come from the bench runs named beside
 them, made with ``signoff sim`` on 2026-12-24 and 2026-12-25 with sq_det and
 bb_amp extracted and the other blocks as schematic, unless a row says
 otherwise. Records of long runs are make targets, whose results are in the
-records of runs.
+records of runs (doc/records.rst), cited by section number and title.
 
 .. list-table::
    :header-rows: 1
@@ -53,7 +53,8 @@ records of runs.
        low while EN is low, packet benches start from EN low with no initial
        condition and honour the warm-up.
      - packet_fast at every corner and packet_sens at tt (signoff run).
-       ``make seq-thr-rail`` holds thr at each rail until EN rises (row 13).
+       ``make seq-thr-rail`` holds thr at each rail until EN rises (row 13;
+       records of runs, section 1, Sequences on the whole channel).
    * - 4
      - bbp reaches VDD in a strong mark, where an NMOS pair on plain pfet
        loads leaves saturation and CHIP sticks.
@@ -62,20 +63,22 @@ records of runs.
        avg_ota is a two-stage follower whose NMOS common-source output
        reaches the rail, the slicer an NMOS pair on pfet_01v8_lvt loads.
      - avg_dc and slicer_dc sweep the input level to VDD at ss_cold, ff_hot
-       and at the crossed corners (``make crossings``). The slicer works to
-       VDD, and the averager follows within 3.8 mV over the whole range at
-       tt, ss_cold and ff_hot (avg_dc). Packets at 40 mV and 300 mV at
-       ss_cold are a recorded make target (``make strong-packets``).
+       and at the crossed corners (``make crossings``, records of runs,
+       section 7, Crossed corners). The slicer works to VDD, and the averager
+       follows within 3.8 mV over the whole range at tt, ss_cold and ff_hot
+       (avg_dc). Packets at 40 mV and 300 mV at ss_cold are a recorded make
+       target (``make strong-packets``, records of runs, section 3, Fast
+       packets with a detector offset and strong fast packets).
    * - 5
      - A RANGE change moved the rest level of bbp by about 0.29 V and doubled
        its gain, so the first packet after the change was lost.
      - degrades margin
      - bb_amp tail and loads equal in both ranges, only the MIM bank
        switches.
-     - bb_ac prints rest level and gain in each range (equal to four
-       digits). packet_sens includes the fast-to-sensitive change.
-       ``make seq-range`` toggles RANGE one chip before a preamble in both
-       directions.
+     - bb_ac prints rest level and gain in each range (equal to four digits).
+       packet_sens includes the fast-to-sensitive change. ``make seq-range``
+       toggles RANGE one chip before a preamble in both directions (records
+       of runs, section 1, Sequences on the whole channel).
    * - 6
      - The step spreads about 3.3:1 over the corners and 4:1 from 20 to
        10 mV while hysteresis and offset are fixed in volts, a yield hole
@@ -84,12 +87,14 @@ records of runs.
      - Hysteresis 4 to 6 mV total at tt, residual offset sigma aimed at
        3 mV.
      - slicer_dc prints the hysteresis at each corner. The offset bench at
-       ff_hot is a recorded make target (``make offset-ff-hot``). The
-       hysteresis was cut to 3.08 mV at ss_cold to fit the idle offset and
-       the 10 mV stretch packet (row 11), 2.3 times the 1.32 mV rms
-       fast-range noise (``make noise-fast``), so the plan's factor of 4 is
-       listed in signoff/pending. The model bench prints hysteresis over
-       step in each range.
+       ff_hot is a recorded make target (``make offset-ff-hot``, records of
+       runs, section 4, Residual offset at ff_hot). The hysteresis was cut to
+       3.08 mV at ss_cold to fit the idle offset and the 10 mV stretch packet
+       (row 11), 2.3 times the 1.32 mV rms fast-range noise
+       (``make noise-fast``, records of runs, section 5, Noise at the slicer
+       input in the fast range), so the plan's factor of 4 is listed in
+       signoff/pending. The model bench prints hysteresis over step in each
+       range.
    * - 7
      - avg_ota at 0.1 uA cannot give 1 ms on an on-chip capacitor, heavy
        degeneration multiplies the mirror offset and a plain pair slews.
@@ -122,19 +127,23 @@ records of runs.
        and slicer work from VDD - 0.75 V.
      - bb_ac prints gain and rest level with 20 mV of input offset.
        packet_fast_offset at ss_cold and ff_hot with +20 mV and -20 mV
-       (recorded make target ``make offset-packets``).
+       (recorded make target ``make offset-packets``, records of runs,
+       section 3, Fast packets with a detector offset and strong fast
+       packets).
    * - 10
      - With EN rising while RANGE is low, thr must fall about 0.5 V on the
        sensitive tail current alone, and a packet 1.5 ms later is lost. No
        warm-up was given for this start.
      - degrades margin
      - The datasheet gives both warm-ups: 6.0 ms for a direct sensitive
-       start, and for the quick start RANGE high for at least 0.75 ms before
-       it falls, with the preamble 0.5 ms after that.
+       start, and for the quick start RANGE high for 1.0 ms before it
+       falls, with the preamble 0.5 ms after that (the times of
+       packet_sens).
      - packet_sens_direct, a sensitive packet 6.0 ms after a direct start
-       (recorded make target ``make sens-direct``). The case itself was
+       (recorded make target ``make sens-direct``, records of runs, section
+       6, Sensitive packet after a direct start). The case itself was
        simulated once at tt with the preamble at 1.5 ms and lost every bit
-       (records of long runs, section 2).
+       (design failures, note 14; it is not in the records of runs).
    * - 11
      - With no signal, thr settles onto the rest level of bbp, inside the
        hysteresis window. Whether CHIP idles low, high or follows noise is
@@ -150,7 +159,8 @@ records of runs.
      - idle at every corner in both ranges, noise injected to match .noise
        (rows idle_edges_fast, idle_edges_sens, idle_high_fast,
        idle_high_sens, all 0). Five mismatch samples at tt gave no edge in
-       either range (``make idle-mismatch``).
+       either range (``make idle-mismatch``, records of runs, section 2, Idle
+       channel with mismatch).
    * - 12
      - The decoder counted only bit decisions, so a packet with extra CHIP
        edges inside a chip passed.
@@ -167,7 +177,8 @@ records of runs.
      - blocks a row
      - The two-stage averager has no INM-gated cascode and pulls thr up from
        VSS.
-     - ``make seq-thr-rail`` (thr at VSS and at VDD before EN, tt).
+     - ``make seq-thr-rail`` (thr at VSS and at VDD before EN, tt; records
+       of runs, section 1, Sequences on the whole channel).
    * - 14
      - The MIM units of the kit's generator are at most 30 um, so the
        detector's Cc (120 um a side) and the averager's 35 um units could
@@ -183,13 +194,16 @@ records of runs.
        thr stepped 75 mV below bbp for about 3 ms.
      - blocks a row
      - A range-independent bias, IAVO, for the output stage.
-     - idle (its settling check) and packet_sens at tt, ``make seq-range``.
+     - idle (its settling check) and packet_sens at tt, ``make seq-range``
+       (records of runs, section 1, Sequences on the whole channel).
    * - 16
      - The fold of the two-stage averager doubled its offset sigma to
        2.5 mV, and one of five mismatch samples chattered at idle.
      - degrades margin
      - Twice the area in the three mirrors of the fold, 1.87 mV.
-     - offset at tt (slicer_offset) and idle with five samples at tt.
+     - offset at tt (slicer_offset) and idle with five samples at tt
+       (``make idle-mismatch``, records of runs, section 2, Idle channel
+       with mismatch).
    * - 17
      - With the output stage at IAVG/2 the Miller zero of the two-stage
        averager sat near five times the crossover, and thr stepped against
@@ -224,8 +238,10 @@ records of runs.
      - degrades margin
      - None yet. Every bit decodes, and the later edges lie on their
        boundaries. Listed in signoff/pending.
-     - ``make strong-packets``, ``make offset-packets`` and
-       ``make fast-mismatch`` at ss_cold (records of runs, section 3).
+     - ``make strong-packets``, ``make offset-packets`` (records of runs,
+       section 3, Fast packets with a detector offset and strong fast
+       packets) and ``make fast-mismatch`` at ss_cold (records of runs,
+       section 1, Sequences on the whole channel).
    * - 21
      - With bb_amp simulated from its layout, a planted fault that patched
        only its schematic no longer reached any row, so the bank switch
@@ -240,4 +256,5 @@ records of runs.
        idle figures were not judged.
      - degrades margin
      - The idle window starts 8 ms after RANGE falls.
-     - idle at every corner (signoff run) and ``make idle-mismatch``.
+     - idle at every corner (signoff run) and ``make idle-mismatch``
+       (records of runs, section 2, Idle channel with mismatch).

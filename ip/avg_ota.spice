@@ -28,6 +28,17 @@ xmtm1  SM    IAVG  VSS   VSS  sky130_fd_pr__nfet_01v8 w=5 l=20 nf=1 ad=1.45 as=1
 xmtm2  SM    IAVG  VSS   VSS  sky130_fd_pr__nfet_01v8 w=5 l=20 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xmtm3  SM    IAVG  VSS   VSS  sky130_fd_pr__nfet_01v8 w=5 l=20 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
+* keep-alive
+* Two narrow units in series draw about IAVG/40 from each load diode, so the
+* A side never turns fully off while thr slews down from VDD after EN. From a
+* deep off state the fold recovered too late and thr landed about 8 mV below
+* bbp (tt, fast range). The two currents cancel at X, and the series pair
+* halves their mismatch against a single unit of the same W/L.
+xmka0  CA    IAVG  KA    VSS  sky130_fd_pr__nfet_01v8 w=2 l=20 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmka1  KA    IAVG  VSS   VSS  sky130_fd_pr__nfet_01v8 w=2 l=20 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmkb0  CB    IAVG  KB    VSS  sky130_fd_pr__nfet_01v8 w=2 l=20 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmkb1  KB    IAVG  VSS   VSS  sky130_fd_pr__nfet_01v8 w=2 l=20 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
 * ----------------------------------------------------------------------------
 * input pair
 * ----------------------------------------------------------------------------
@@ -65,75 +76,145 @@ xmsm   SMID  INM   SM    VSS  sky130_fd_pr__nfet_01v8 w=1.33 l=14 nf=1 ad=0.386 
 * The pair drains sit on PMOS diodes and the signal is folded down to X, far
 * from VDD. W/L of 4 a side keeps the diode VSG low enough for the pair VDS
 * at ss_cold. Three weak-inversion mirrors carry the signal, so each has
-* 1600 um2 a side for an offset sigma near 1.9 mV.
-xmpa0  CA    CA    VDD   VDD  sky130_fd_pr__pfet_01v8_lvt w=10 l=20 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xmpa1  CA    CA    VDD   VDD  sky130_fd_pr__pfet_01v8_lvt w=10 l=20 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xmpa2  CA    CA    VDD   VDD  sky130_fd_pr__pfet_01v8_lvt w=10 l=20 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xmpa3  CA    CA    VDD   VDD  sky130_fd_pr__pfet_01v8_lvt w=10 l=20 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xmpa4  CA    CA    VDD   VDD  sky130_fd_pr__pfet_01v8_lvt w=10 l=20 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xmpa5  CA    CA    VDD   VDD  sky130_fd_pr__pfet_01v8_lvt w=10 l=20 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xmpa6  CA    CA    VDD   VDD  sky130_fd_pr__pfet_01v8_lvt w=10 l=20 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xmpa7  CA    CA    VDD   VDD  sky130_fd_pr__pfet_01v8_lvt w=10 l=20 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xmpb0  CB    CB    VDD   VDD  sky130_fd_pr__pfet_01v8_lvt w=10 l=20 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xmpb1  CB    CB    VDD   VDD  sky130_fd_pr__pfet_01v8_lvt w=10 l=20 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xmpb2  CB    CB    VDD   VDD  sky130_fd_pr__pfet_01v8_lvt w=10 l=20 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xmpb3  CB    CB    VDD   VDD  sky130_fd_pr__pfet_01v8_lvt w=10 l=20 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xmpb4  CB    CB    VDD   VDD  sky130_fd_pr__pfet_01v8_lvt w=10 l=20 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xmpb5  CB    CB    VDD   VDD  sky130_fd_pr__pfet_01v8_lvt w=10 l=20 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xmpb6  CB    CB    VDD   VDD  sky130_fd_pr__pfet_01v8_lvt w=10 l=20 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xmpb7  CB    CB    VDD   VDD  sky130_fd_pr__pfet_01v8_lvt w=10 l=20 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xmqa0  YA    CA    VDD   VDD  sky130_fd_pr__pfet_01v8_lvt w=10 l=20 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xmqa1  YA    CA    VDD   VDD  sky130_fd_pr__pfet_01v8_lvt w=10 l=20 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xmqa2  YA    CA    VDD   VDD  sky130_fd_pr__pfet_01v8_lvt w=10 l=20 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xmqa3  YA    CA    VDD   VDD  sky130_fd_pr__pfet_01v8_lvt w=10 l=20 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xmqa4  YA    CA    VDD   VDD  sky130_fd_pr__pfet_01v8_lvt w=10 l=20 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xmqa5  YA    CA    VDD   VDD  sky130_fd_pr__pfet_01v8_lvt w=10 l=20 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xmqa6  YA    CA    VDD   VDD  sky130_fd_pr__pfet_01v8_lvt w=10 l=20 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xmqa7  YA    CA    VDD   VDD  sky130_fd_pr__pfet_01v8_lvt w=10 l=20 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xmqb0  X     CB    VDD   VDD  sky130_fd_pr__pfet_01v8_lvt w=10 l=20 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xmqb1  X     CB    VDD   VDD  sky130_fd_pr__pfet_01v8_lvt w=10 l=20 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xmqb2  X     CB    VDD   VDD  sky130_fd_pr__pfet_01v8_lvt w=10 l=20 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xmqb3  X     CB    VDD   VDD  sky130_fd_pr__pfet_01v8_lvt w=10 l=20 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xmqb4  X     CB    VDD   VDD  sky130_fd_pr__pfet_01v8_lvt w=10 l=20 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xmqb5  X     CB    VDD   VDD  sky130_fd_pr__pfet_01v8_lvt w=10 l=20 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xmqb6  X     CB    VDD   VDD  sky130_fd_pr__pfet_01v8_lvt w=10 l=20 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xmqb7  X     CB    VDD   VDD  sky130_fd_pr__pfet_01v8_lvt w=10 l=20 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* 1600 um2 of lower units a side for an offset sigma near 1.9 mV.
+*
+* Every diode and every copy of the three mirrors is a self-cascode with the
+* same stack, so diode and copy keep equal drains on their lower units
+* whatever the copy drain does. X rests about 100 mV above YA in the
+* sensitive range, which left about 3 mV of offset with single devices. The
+* upper units are short, 20 times the W/L of the lower ones, to keep their
+* gate load on CA, CB and YA small. More load there delays the fold when thr
+* lands on bbp after EN, and thr then overshoots below bbp.
+
+* CA diode
+xmpa0   PAMID CA    VDD   VDD  sky130_fd_pr__pfet_01v8_lvt w=10 l=20 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xmpa1   PAMID CA    VDD   VDD  sky130_fd_pr__pfet_01v8_lvt w=10 l=20 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xmpa2   PAMID CA    VDD   VDD  sky130_fd_pr__pfet_01v8_lvt w=10 l=20 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xmpa3   PAMID CA    VDD   VDD  sky130_fd_pr__pfet_01v8_lvt w=10 l=20 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xmpa4   PAMID CA    VDD   VDD  sky130_fd_pr__pfet_01v8_lvt w=10 l=20 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xmpa5   PAMID CA    VDD   VDD  sky130_fd_pr__pfet_01v8_lvt w=10 l=20 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xmpa6   PAMID CA    VDD   VDD  sky130_fd_pr__pfet_01v8_lvt w=10 l=20 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xmpa7   PAMID CA    VDD   VDD  sky130_fd_pr__pfet_01v8_lvt w=10 l=20 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xmpau0  CA    CA    PAMID VDD  sky130_fd_pr__pfet_01v8_lvt w=10 l=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xmpau1  CA    CA    PAMID VDD  sky130_fd_pr__pfet_01v8_lvt w=10 l=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xmpau2  CA    CA    PAMID VDD  sky130_fd_pr__pfet_01v8_lvt w=10 l=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xmpau3  CA    CA    PAMID VDD  sky130_fd_pr__pfet_01v8_lvt w=10 l=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xmpau4  CA    CA    PAMID VDD  sky130_fd_pr__pfet_01v8_lvt w=10 l=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xmpau5  CA    CA    PAMID VDD  sky130_fd_pr__pfet_01v8_lvt w=10 l=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xmpau6  CA    CA    PAMID VDD  sky130_fd_pr__pfet_01v8_lvt w=10 l=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xmpau7  CA    CA    PAMID VDD  sky130_fd_pr__pfet_01v8_lvt w=10 l=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+
+* CB diode
+xmpb0   PBMID CB    VDD   VDD  sky130_fd_pr__pfet_01v8_lvt w=10 l=20 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xmpb1   PBMID CB    VDD   VDD  sky130_fd_pr__pfet_01v8_lvt w=10 l=20 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xmpb2   PBMID CB    VDD   VDD  sky130_fd_pr__pfet_01v8_lvt w=10 l=20 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xmpb3   PBMID CB    VDD   VDD  sky130_fd_pr__pfet_01v8_lvt w=10 l=20 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xmpb4   PBMID CB    VDD   VDD  sky130_fd_pr__pfet_01v8_lvt w=10 l=20 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xmpb5   PBMID CB    VDD   VDD  sky130_fd_pr__pfet_01v8_lvt w=10 l=20 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xmpb6   PBMID CB    VDD   VDD  sky130_fd_pr__pfet_01v8_lvt w=10 l=20 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xmpb7   PBMID CB    VDD   VDD  sky130_fd_pr__pfet_01v8_lvt w=10 l=20 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xmpbu0  CB    CB    PBMID VDD  sky130_fd_pr__pfet_01v8_lvt w=10 l=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xmpbu1  CB    CB    PBMID VDD  sky130_fd_pr__pfet_01v8_lvt w=10 l=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xmpbu2  CB    CB    PBMID VDD  sky130_fd_pr__pfet_01v8_lvt w=10 l=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xmpbu3  CB    CB    PBMID VDD  sky130_fd_pr__pfet_01v8_lvt w=10 l=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xmpbu4  CB    CB    PBMID VDD  sky130_fd_pr__pfet_01v8_lvt w=10 l=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xmpbu5  CB    CB    PBMID VDD  sky130_fd_pr__pfet_01v8_lvt w=10 l=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xmpbu6  CB    CB    PBMID VDD  sky130_fd_pr__pfet_01v8_lvt w=10 l=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xmpbu7  CB    CB    PBMID VDD  sky130_fd_pr__pfet_01v8_lvt w=10 l=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+
+* CA copy into the fold
+xmqa0   QAMID CA    VDD   VDD  sky130_fd_pr__pfet_01v8_lvt w=10 l=20 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xmqa1   QAMID CA    VDD   VDD  sky130_fd_pr__pfet_01v8_lvt w=10 l=20 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xmqa2   QAMID CA    VDD   VDD  sky130_fd_pr__pfet_01v8_lvt w=10 l=20 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xmqa3   QAMID CA    VDD   VDD  sky130_fd_pr__pfet_01v8_lvt w=10 l=20 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xmqa4   QAMID CA    VDD   VDD  sky130_fd_pr__pfet_01v8_lvt w=10 l=20 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xmqa5   QAMID CA    VDD   VDD  sky130_fd_pr__pfet_01v8_lvt w=10 l=20 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xmqa6   QAMID CA    VDD   VDD  sky130_fd_pr__pfet_01v8_lvt w=10 l=20 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xmqa7   QAMID CA    VDD   VDD  sky130_fd_pr__pfet_01v8_lvt w=10 l=20 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xmqau0  YA    CA    QAMID VDD  sky130_fd_pr__pfet_01v8_lvt w=10 l=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xmqau1  YA    CA    QAMID VDD  sky130_fd_pr__pfet_01v8_lvt w=10 l=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xmqau2  YA    CA    QAMID VDD  sky130_fd_pr__pfet_01v8_lvt w=10 l=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xmqau3  YA    CA    QAMID VDD  sky130_fd_pr__pfet_01v8_lvt w=10 l=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xmqau4  YA    CA    QAMID VDD  sky130_fd_pr__pfet_01v8_lvt w=10 l=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xmqau5  YA    CA    QAMID VDD  sky130_fd_pr__pfet_01v8_lvt w=10 l=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xmqau6  YA    CA    QAMID VDD  sky130_fd_pr__pfet_01v8_lvt w=10 l=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xmqau7  YA    CA    QAMID VDD  sky130_fd_pr__pfet_01v8_lvt w=10 l=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+
+* CB copy into X
+xmqb0   QBMID CB    VDD   VDD  sky130_fd_pr__pfet_01v8_lvt w=10 l=20 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xmqb1   QBMID CB    VDD   VDD  sky130_fd_pr__pfet_01v8_lvt w=10 l=20 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xmqb2   QBMID CB    VDD   VDD  sky130_fd_pr__pfet_01v8_lvt w=10 l=20 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xmqb3   QBMID CB    VDD   VDD  sky130_fd_pr__pfet_01v8_lvt w=10 l=20 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xmqb4   QBMID CB    VDD   VDD  sky130_fd_pr__pfet_01v8_lvt w=10 l=20 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xmqb5   QBMID CB    VDD   VDD  sky130_fd_pr__pfet_01v8_lvt w=10 l=20 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xmqb6   QBMID CB    VDD   VDD  sky130_fd_pr__pfet_01v8_lvt w=10 l=20 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xmqb7   QBMID CB    VDD   VDD  sky130_fd_pr__pfet_01v8_lvt w=10 l=20 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xmqbu0  X     CB    QBMID VDD  sky130_fd_pr__pfet_01v8_lvt w=10 l=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xmqbu1  X     CB    QBMID VDD  sky130_fd_pr__pfet_01v8_lvt w=10 l=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xmqbu2  X     CB    QBMID VDD  sky130_fd_pr__pfet_01v8_lvt w=10 l=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xmqbu3  X     CB    QBMID VDD  sky130_fd_pr__pfet_01v8_lvt w=10 l=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xmqbu4  X     CB    QBMID VDD  sky130_fd_pr__pfet_01v8_lvt w=10 l=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xmqbu5  X     CB    QBMID VDD  sky130_fd_pr__pfet_01v8_lvt w=10 l=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xmqbu6  X     CB    QBMID VDD  sky130_fd_pr__pfet_01v8_lvt w=10 l=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xmqbu7  X     CB    QBMID VDD  sky130_fd_pr__pfet_01v8_lvt w=10 l=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * ----------------------------------------------------------------------------
 * fold mirror
 * ----------------------------------------------------------------------------
-xmya0  YA    YA    VSS   VSS  sky130_fd_pr__nfet_01v8 w=5 l=20 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xmya1  YA    YA    VSS   VSS  sky130_fd_pr__nfet_01v8 w=5 l=20 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xmya2  YA    YA    VSS   VSS  sky130_fd_pr__nfet_01v8 w=5 l=20 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xmya3  YA    YA    VSS   VSS  sky130_fd_pr__nfet_01v8 w=5 l=20 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xmya4  YA    YA    VSS   VSS  sky130_fd_pr__nfet_01v8 w=5 l=20 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xmya5  YA    YA    VSS   VSS  sky130_fd_pr__nfet_01v8 w=5 l=20 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xmya6  YA    YA    VSS   VSS  sky130_fd_pr__nfet_01v8 w=5 l=20 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xmya7  YA    YA    VSS   VSS  sky130_fd_pr__nfet_01v8 w=5 l=20 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xmya8  YA    YA    VSS   VSS  sky130_fd_pr__nfet_01v8 w=5 l=20 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xmya9  YA    YA    VSS   VSS  sky130_fd_pr__nfet_01v8 w=5 l=20 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xmya10 YA    YA    VSS   VSS  sky130_fd_pr__nfet_01v8 w=5 l=20 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xmya11 YA    YA    VSS   VSS  sky130_fd_pr__nfet_01v8 w=5 l=20 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xmya12 YA    YA    VSS   VSS  sky130_fd_pr__nfet_01v8 w=5 l=20 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xmya13 YA    YA    VSS   VSS  sky130_fd_pr__nfet_01v8 w=5 l=20 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xmya14 YA    YA    VSS   VSS  sky130_fd_pr__nfet_01v8 w=5 l=20 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xmya15 YA    YA    VSS   VSS  sky130_fd_pr__nfet_01v8 w=5 l=20 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xmyx0  X     YA    VSS   VSS  sky130_fd_pr__nfet_01v8 w=5 l=20 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xmyx1  X     YA    VSS   VSS  sky130_fd_pr__nfet_01v8 w=5 l=20 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xmyx2  X     YA    VSS   VSS  sky130_fd_pr__nfet_01v8 w=5 l=20 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xmyx3  X     YA    VSS   VSS  sky130_fd_pr__nfet_01v8 w=5 l=20 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xmyx4  X     YA    VSS   VSS  sky130_fd_pr__nfet_01v8 w=5 l=20 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xmyx5  X     YA    VSS   VSS  sky130_fd_pr__nfet_01v8 w=5 l=20 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xmyx6  X     YA    VSS   VSS  sky130_fd_pr__nfet_01v8 w=5 l=20 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xmyx7  X     YA    VSS   VSS  sky130_fd_pr__nfet_01v8 w=5 l=20 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xmyx8  X     YA    VSS   VSS  sky130_fd_pr__nfet_01v8 w=5 l=20 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xmyx9  X     YA    VSS   VSS  sky130_fd_pr__nfet_01v8 w=5 l=20 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xmyx10 X     YA    VSS   VSS  sky130_fd_pr__nfet_01v8 w=5 l=20 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xmyx11 X     YA    VSS   VSS  sky130_fd_pr__nfet_01v8 w=5 l=20 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xmyx12 X     YA    VSS   VSS  sky130_fd_pr__nfet_01v8 w=5 l=20 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xmyx13 X     YA    VSS   VSS  sky130_fd_pr__nfet_01v8 w=5 l=20 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xmyx14 X     YA    VSS   VSS  sky130_fd_pr__nfet_01v8 w=5 l=20 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xmyx15 X     YA    VSS   VSS  sky130_fd_pr__nfet_01v8 w=5 l=20 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+* The upper units are low-VT, so the lower drains sit near 100 mV with only
+* eight short upper units a side.
+
+* YA diode
+xmya0   YAMID YA    VSS   VSS  sky130_fd_pr__nfet_01v8 w=5 l=20 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xmya1   YAMID YA    VSS   VSS  sky130_fd_pr__nfet_01v8 w=5 l=20 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xmya2   YAMID YA    VSS   VSS  sky130_fd_pr__nfet_01v8 w=5 l=20 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xmya3   YAMID YA    VSS   VSS  sky130_fd_pr__nfet_01v8 w=5 l=20 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xmya4   YAMID YA    VSS   VSS  sky130_fd_pr__nfet_01v8 w=5 l=20 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xmya5   YAMID YA    VSS   VSS  sky130_fd_pr__nfet_01v8 w=5 l=20 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xmya6   YAMID YA    VSS   VSS  sky130_fd_pr__nfet_01v8 w=5 l=20 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xmya7   YAMID YA    VSS   VSS  sky130_fd_pr__nfet_01v8 w=5 l=20 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xmya8   YAMID YA    VSS   VSS  sky130_fd_pr__nfet_01v8 w=5 l=20 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xmya9   YAMID YA    VSS   VSS  sky130_fd_pr__nfet_01v8 w=5 l=20 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xmya10  YAMID YA    VSS   VSS  sky130_fd_pr__nfet_01v8 w=5 l=20 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xmya11  YAMID YA    VSS   VSS  sky130_fd_pr__nfet_01v8 w=5 l=20 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xmya12  YAMID YA    VSS   VSS  sky130_fd_pr__nfet_01v8 w=5 l=20 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xmya13  YAMID YA    VSS   VSS  sky130_fd_pr__nfet_01v8 w=5 l=20 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xmya14  YAMID YA    VSS   VSS  sky130_fd_pr__nfet_01v8 w=5 l=20 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xmya15  YAMID YA    VSS   VSS  sky130_fd_pr__nfet_01v8 w=5 l=20 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xmyau0  YA    YA    YAMID VSS  sky130_fd_pr__nfet_01v8_lvt w=5 l=2 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xmyau1  YA    YA    YAMID VSS  sky130_fd_pr__nfet_01v8_lvt w=5 l=2 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xmyau2  YA    YA    YAMID VSS  sky130_fd_pr__nfet_01v8_lvt w=5 l=2 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xmyau3  YA    YA    YAMID VSS  sky130_fd_pr__nfet_01v8_lvt w=5 l=2 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xmyau4  YA    YA    YAMID VSS  sky130_fd_pr__nfet_01v8_lvt w=5 l=2 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xmyau5  YA    YA    YAMID VSS  sky130_fd_pr__nfet_01v8_lvt w=5 l=2 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xmyau6  YA    YA    YAMID VSS  sky130_fd_pr__nfet_01v8_lvt w=5 l=2 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xmyau7  YA    YA    YAMID VSS  sky130_fd_pr__nfet_01v8_lvt w=5 l=2 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+
+* YA copy into X
+xmyx0   YXMID YA    VSS   VSS  sky130_fd_pr__nfet_01v8 w=5 l=20 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xmyx1   YXMID YA    VSS   VSS  sky130_fd_pr__nfet_01v8 w=5 l=20 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xmyx2   YXMID YA    VSS   VSS  sky130_fd_pr__nfet_01v8 w=5 l=20 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xmyx3   YXMID YA    VSS   VSS  sky130_fd_pr__nfet_01v8 w=5 l=20 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xmyx4   YXMID YA    VSS   VSS  sky130_fd_pr__nfet_01v8 w=5 l=20 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xmyx5   YXMID YA    VSS   VSS  sky130_fd_pr__nfet_01v8 w=5 l=20 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xmyx6   YXMID YA    VSS   VSS  sky130_fd_pr__nfet_01v8 w=5 l=20 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xmyx7   YXMID YA    VSS   VSS  sky130_fd_pr__nfet_01v8 w=5 l=20 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xmyx8   YXMID YA    VSS   VSS  sky130_fd_pr__nfet_01v8 w=5 l=20 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xmyx9   YXMID YA    VSS   VSS  sky130_fd_pr__nfet_01v8 w=5 l=20 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xmyx10  YXMID YA    VSS   VSS  sky130_fd_pr__nfet_01v8 w=5 l=20 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xmyx11  YXMID YA    VSS   VSS  sky130_fd_pr__nfet_01v8 w=5 l=20 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xmyx12  YXMID YA    VSS   VSS  sky130_fd_pr__nfet_01v8 w=5 l=20 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xmyx13  YXMID YA    VSS   VSS  sky130_fd_pr__nfet_01v8 w=5 l=20 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xmyx14  YXMID YA    VSS   VSS  sky130_fd_pr__nfet_01v8 w=5 l=20 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xmyx15  YXMID YA    VSS   VSS  sky130_fd_pr__nfet_01v8 w=5 l=20 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xmyxu0  X     YA    YXMID VSS  sky130_fd_pr__nfet_01v8_lvt w=5 l=2 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xmyxu1  X     YA    YXMID VSS  sky130_fd_pr__nfet_01v8_lvt w=5 l=2 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xmyxu2  X     YA    YXMID VSS  sky130_fd_pr__nfet_01v8_lvt w=5 l=2 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xmyxu3  X     YA    YXMID VSS  sky130_fd_pr__nfet_01v8_lvt w=5 l=2 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xmyxu4  X     YA    YXMID VSS  sky130_fd_pr__nfet_01v8_lvt w=5 l=2 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xmyxu5  X     YA    YXMID VSS  sky130_fd_pr__nfet_01v8_lvt w=5 l=2 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xmyxu6  X     YA    YXMID VSS  sky130_fd_pr__nfet_01v8_lvt w=5 l=2 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xmyxu7  X     YA    YXMID VSS  sky130_fd_pr__nfet_01v8_lvt w=5 l=2 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
 * ----------------------------------------------------------------------------
 * output stage
@@ -144,8 +225,9 @@ xmyx15 X     YA    VSS   VSS  sky130_fd_pr__nfet_01v8 w=5 l=20 nf=1 ad=1.45 as=1
 * that followed IAVG moved X by about 80 mV at a range change, and the
 * Miller capacitor carried that step onto thr. The NMOS matches the fold
 * diode in density in the fast range, so X rests at the YA level there and
-* about 3 mV of systematic offset remains in the sensitive range, with thr
-* above bbp. Below 2 IAVG the Miller zero came too close to the crossing.
+* about 100 mV above it in the sensitive range, where the stacked mirrors
+* leave about 0.2 mV of offset, thr above bbp. Below 2 IAVG the Miller zero
+* came too close to the crossing.
 xmno0  OUT   X     VSS   VSS  sky130_fd_pr__nfet_01v8 w=5 l=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xmno1  OUT   X     VSS   VSS  sky130_fd_pr__nfet_01v8 w=5 l=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xmno2  OUT   X     VSS   VSS  sky130_fd_pr__nfet_01v8 w=5 l=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58

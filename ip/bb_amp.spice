@@ -2,7 +2,7 @@
 * bb_amp.spice  baseband gain stage with range banks
 * ----------------------------------------------------------------------------
 
-.subckt bb_amp VDD VSS DP DN BBP BBN IBB FAST FASTB
+.subckt bb_amp VDD VSS DP DN BBP BBN NTAIL FAST FASTB
 
 * ----------------------------------------------------------------------------
 * loads
@@ -47,23 +47,24 @@ xmn2     BBN   DN    TAIL  VSS  sky130_fd_pr__nfet_01v8_lvt w=32 l=2 nf=1 ad=9.2
 xmn3     BBN   DN    TAIL  VSS  sky130_fd_pr__nfet_01v8_lvt w=32 l=2 nf=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
 
 * ----------------------------------------------------------------------------
-* tail mirror
+* tail
 * ----------------------------------------------------------------------------
-* One diode unit for IBB and four tail units give 1.0 uA. Long units keep
-* the ratio close, and with IBB off the tail is off and both outputs sit at VDD.
-xmd      IBB   IBB   VSS   VSS  sky130_fd_pr__nfet_01v8 w=2 l=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmt0     TAIL  IBB   VSS   VSS  sky130_fd_pr__nfet_01v8 w=2 l=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmt1     TAIL  IBB   VSS   VSS  sky130_fd_pr__nfet_01v8 w=2 l=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmt2     TAIL  IBB   VSS   VSS  sky130_fd_pr__nfet_01v8 w=2 l=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmt3     TAIL  IBB   VSS   VSS  sky130_fd_pr__nfet_01v8 w=2 l=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* Four units on the filtered gate line NTAIL give 1.0 uA. RS drops about
+* 0.15 V and cuts the tail's own noise current about fourfold. More drop
+* would take the tail out of saturation at ss_cold with a strong mark.
+xmt0     TAIL  NTAIL TS    VSS  sky130_fd_pr__nfet_01v8 w=2 l=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmt1     TAIL  NTAIL TS    VSS  sky130_fd_pr__nfet_01v8 w=2 l=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmt2     TAIL  NTAIL TS    VSS  sky130_fd_pr__nfet_01v8 w=2 l=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmt3     TAIL  NTAIL TS    VSS  sky130_fd_pr__nfet_01v8 w=2 l=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xrs      TS    VSS   VSS  sky130_fd_pr__res_high_po w=0.35 l=161.5
 
 * ----------------------------------------------------------------------------
 * fast-range capacitor
 * ----------------------------------------------------------------------------
 * Differential and always connected. Each capacitor is paired with one of
 * opposite orientation so that the bottom-plate load is equal on both outputs.
-xcf0     BBP   BBN   sky130_fd_pr__cap_mim_m3_1 w=18 l=18
-xcf1     BBN   BBP   sky130_fd_pr__cap_mim_m3_1 w=18 l=18
+xcf0     BBP   BBN   sky130_fd_pr__cap_mim_m3_1 w=16 l=16
+xcf1     BBN   BBP   sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 
 * ----------------------------------------------------------------------------
 * sensitive-range bank
@@ -73,23 +74,32 @@ xsnp     BBP   FASTB BANKP VSS  sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 
 xspp     BBP   FAST  BANKP VDD  sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xsnn     BBN   FASTB BANKN VSS  sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xspn     BBN   FAST  BANKN VDD  sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xcs0     BANKP BANKN sky130_fd_pr__cap_mim_m3_1 w=26 l=26
-xcs1     BANKN BANKP sky130_fd_pr__cap_mim_m3_1 w=26 l=26
-xcs2     BANKP BANKN sky130_fd_pr__cap_mim_m3_1 w=26 l=26
-xcs3     BANKN BANKP sky130_fd_pr__cap_mim_m3_1 w=26 l=26
-xcs4     BANKP BANKN sky130_fd_pr__cap_mim_m3_1 w=26 l=26
-xcs5     BANKN BANKP sky130_fd_pr__cap_mim_m3_1 w=26 l=26
-xcs6     BANKP BANKN sky130_fd_pr__cap_mim_m3_1 w=26 l=26
-xcs7     BANKN BANKP sky130_fd_pr__cap_mim_m3_1 w=26 l=26
-xcs8     BANKP BANKN sky130_fd_pr__cap_mim_m3_1 w=26 l=26
-xcs9     BANKN BANKP sky130_fd_pr__cap_mim_m3_1 w=26 l=26
-xcs10    BANKP BANKN sky130_fd_pr__cap_mim_m3_1 w=26 l=26
-xcs11    BANKN BANKP sky130_fd_pr__cap_mim_m3_1 w=26 l=26
+xcs0     BANKP BANKN sky130_fd_pr__cap_mim_m3_1 w=28 l=28
+xcs1     BANKN BANKP sky130_fd_pr__cap_mim_m3_1 w=28 l=28
+xcs2     BANKP BANKN sky130_fd_pr__cap_mim_m3_1 w=28 l=28
+xcs3     BANKN BANKP sky130_fd_pr__cap_mim_m3_1 w=28 l=28
+xcs4     BANKP BANKN sky130_fd_pr__cap_mim_m3_1 w=28 l=28
+xcs5     BANKN BANKP sky130_fd_pr__cap_mim_m3_1 w=28 l=28
+xcs6     BANKP BANKN sky130_fd_pr__cap_mim_m3_1 w=28 l=28
+xcs7     BANKN BANKP sky130_fd_pr__cap_mim_m3_1 w=28 l=28
+xcs8     BANKP BANKN sky130_fd_pr__cap_mim_m3_1 w=28 l=28
+xcs9     BANKN BANKP sky130_fd_pr__cap_mim_m3_1 w=28 l=28
+xcs10    BANKP BANKN sky130_fd_pr__cap_mim_m3_1 w=28 l=28
+xcs11    BANKN BANKP sky130_fd_pr__cap_mim_m3_1 w=28 l=28
 
 * ----------------------------------------------------------------------------
 * output balance
 * ----------------------------------------------------------------------------
 * Matches the slicer and averager gate load that BBP carries alone.
 xcbal    BBN   VSS   sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+
+* ----------------------------------------------------------------------------
+* common-mode capacitors
+* ----------------------------------------------------------------------------
+* About 1 pF from each output to VSS sets a common-mode pole near 150 kHz,
+* which the differential banks do not give. Tail noise reaches both outputs
+* alike, and the single-ended decision would see it up to the MHz range.
+xcgp     BBP   VSS   sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+xcgn     BBN   VSS   sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 
 .ends bb_amp

@@ -2,15 +2,17 @@
 * bias.spice  reference mirror with range and enable switching
 * ----------------------------------------------------------------------------
 
-.subckt bias VDD VSS IBIAS ON ONB FAST FASTB VCAS IDET IBB IAVG IAVO ISL
+.subckt bias VDD VSS IBIAS ON ONB FAST FASTB VCAS IDET NTAIL IAVG IAVO ISL
 
 * ---------------------------------------------------------------- reference
 * Four units give the 1:4 mirror. The diode stays on IBIAS in every state, so
-* the reference source always has a path.
-xmn1     IBIAS   IBIAS   VSS     VSS  sky130_fd_pr__nfet_01v8  w=2    l=4    nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmn2     IBIAS   IBIAS   VSS     VSS  sky130_fd_pr__nfet_01v8  w=2    l=4    nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmn3     IBIAS   IBIAS   VSS     VSS  sky130_fd_pr__nfet_01v8  w=2    l=4    nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmn4     IBIAS   IBIAS   VSS     VSS  sky130_fd_pr__nfet_01v8  w=2    l=4    nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* the reference source always has a path. Flicker noise of this mirror reached
+* the decision through every copy, so the units are 8/16, sixteen times the
+* area of a 2/4 unit at the same W/L.
+xmn1     IBIAS   IBIAS   VSS     VSS  sky130_fd_pr__nfet_01v8  w=8    l=16   nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmn2     IBIAS   IBIAS   VSS     VSS  sky130_fd_pr__nfet_01v8  w=8    l=16   nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmn3     IBIAS   IBIAS   VSS     VSS  sky130_fd_pr__nfet_01v8  w=8    l=16   nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmn4     IBIAS   IBIAS   VSS     VSS  sky130_fd_pr__nfet_01v8  w=8    l=16   nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * ---------------------------------------------------------------- enable
 * ON low opens the NMOS gate line and pulls it to VSS, and pulls pbias to VDD.
@@ -20,18 +22,67 @@ xsp1     pbias   ON      VDD     VDD  sky130_fd_pr__pfet_01v8  w=0.42 l=0.5  nf=
 
 * ---------------------------------------------------------------- turnaround
 * 0.25 uA sets the PMOS unit (W=2 L=4) that every output copies.
-xmn5     pbias   ngate   VSS     VSS  sky130_fd_pr__nfet_01v8  w=2    l=4    nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmp0     pbias   pbias   VDD     VDD  sky130_fd_pr__pfet_01v8  w=2    l=4    nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmn5     pdiode  ngate   VSS     VSS  sky130_fd_pr__nfet_01v8  w=8    l=16   nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmp0     pdiode  pdiode  VDD     VDD  sky130_fd_pr__pfet_01v8  w=2    l=4    nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* ---------------------------------------------------------------- IDET and IBB
+* ---------------------------------------------------------------- gate line filter
+* 2 Mohm into about 20 pF puts a pole near 4 kHz on pbias, so the noise of
+* the reference and the turnaround leaves the fast range. The line settles
+* in about 0.2 ms after EN. The capacitor is a PMOS gate to VDD, four times
+* denser than MIM.
+xrfp0    pdiode  rfp1    VSS  sky130_fd_pr__res_high_po w=0.35 l=538.5
+xrfp1    rfp1    rfp2    VSS  sky130_fd_pr__res_high_po w=0.35 l=538.5
+xrfp2    rfp2    rfp3    VSS  sky130_fd_pr__res_high_po w=0.35 l=538.5
+xrfp3    rfp3    pbias   VSS  sky130_fd_pr__res_high_po w=0.35 l=538.5
+xcfp0    VDD     pbias   VDD     VDD  sky130_fd_pr__pfet_01v8  w=20   l=20   nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xcfp1    VDD     pbias   VDD     VDD  sky130_fd_pr__pfet_01v8  w=20   l=20   nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xcfp2    VDD     pbias   VDD     VDD  sky130_fd_pr__pfet_01v8  w=20   l=20   nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xcfp3    VDD     pbias   VDD     VDD  sky130_fd_pr__pfet_01v8  w=20   l=20   nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xcfp4    VDD     pbias   VDD     VDD  sky130_fd_pr__pfet_01v8  w=20   l=20   nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xcfp5    VDD     pbias   VDD     VDD  sky130_fd_pr__pfet_01v8  w=20   l=20   nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+
+* ---------------------------------------------------------------- IDET
 xmp1     IDET    pbias   VDD     VDD  sky130_fd_pr__pfet_01v8  w=2    l=4    nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmp2     IBB     pbias   VDD     VDD  sky130_fd_pr__pfet_01v8  w=2    l=4    nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* ---------------------------------------------------------------- NTAIL
+* Gate line of the bb_amp tail. The diode copies one tail unit with four
+* times its source resistor, so the tail carries 4 x 0.25 uA. 5 Mohm into
+* about 20 pF puts a pole near 1.6 kHz, which keeps the noise of the copy,
+* the diode and everything upstream out of the sensitive range. No DC flows
+* in the filter, so the line settles in about 0.5 ms after EN and does not
+* move at a RANGE change.
+xmp2     ntd     pbias   VDD     VDD  sky130_fd_pr__pfet_01v8  w=2    l=4    nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmtd     ntd     ntd     nts     VSS  sky130_fd_pr__nfet_01v8  w=2    l=8    nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xrtd0    nts     rtd1    VSS  sky130_fd_pr__res_high_po w=0.35 l=161.5
+xrtd1    rtd1    rtd2    VSS  sky130_fd_pr__res_high_po w=0.35 l=161.5
+xrtd2    rtd2    rtd3    VSS  sky130_fd_pr__res_high_po w=0.35 l=161.5
+xrtd3    rtd3    VSS     VSS  sky130_fd_pr__res_high_po w=0.35 l=161.5
+xrft0    ntd     rft1    VSS  sky130_fd_pr__res_high_po w=0.35 l=538.5
+xrft1    rft1    rft2    VSS  sky130_fd_pr__res_high_po w=0.35 l=538.5
+xrft2    rft2    rft3    VSS  sky130_fd_pr__res_high_po w=0.35 l=538.5
+xrft3    rft3    rft4    VSS  sky130_fd_pr__res_high_po w=0.35 l=538.5
+xrft4    rft4    rft5    VSS  sky130_fd_pr__res_high_po w=0.35 l=538.5
+xrft5    rft5    rft6    VSS  sky130_fd_pr__res_high_po w=0.35 l=538.5
+xrft6    rft6    rft7    VSS  sky130_fd_pr__res_high_po w=0.35 l=538.5
+xrft7    rft7    rft8    VSS  sky130_fd_pr__res_high_po w=0.35 l=538.5
+xrft8    rft8    rft9    VSS  sky130_fd_pr__res_high_po w=0.35 l=538.5
+xrft9    rft9    NTAIL   VSS  sky130_fd_pr__res_high_po w=0.35 l=538.5
+* ONB empties the line at once, so the tail stops with EN.
+xsn3     NTAIL   ONB     VSS     VSS  sky130_fd_pr__nfet_01v8  w=0.42 l=0.5  nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xcft0    VSS     NTAIL   VSS     VSS  sky130_fd_pr__nfet_01v8  w=20   l=20   nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xcft1    VSS     NTAIL   VSS     VSS  sky130_fd_pr__nfet_01v8  w=20   l=20   nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xcft2    VSS     NTAIL   VSS     VSS  sky130_fd_pr__nfet_01v8  w=20   l=20   nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xcft3    VSS     NTAIL   VSS     VSS  sky130_fd_pr__nfet_01v8  w=20   l=20   nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xcft4    VSS     NTAIL   VSS     VSS  sky130_fd_pr__nfet_01v8  w=20   l=20   nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xcft5    VSS     NTAIL   VSS     VSS  sky130_fd_pr__nfet_01v8  w=20   l=20   nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
 * ---------------------------------------------------------------- ISL
 * 0.125 uA in both ranges from two units in series, and 0.25 uA more in the
-* fast range. Range switches sit in the drains, because a gate line switched
-* through a pass device settled too slowly at ss_cold. L=1 keeps their
-* leakage at ff_hot out of the sensitive-range currents.
+* fast range. The slicer's trip points are fractions of ISL times a
+* resistor, so these currents set them too. Range switches sit in the
+* drains, because a gate line switched through a pass device settled too
+* slowly at ss_cold. L=1 keeps their leakage at ff_hot out of the
+* sensitive-range currents.
 xmpsl1   mpsl_1  pbias   VDD     VDD  sky130_fd_pr__pfet_01v8  w=2    l=4    nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmpsl2   ISL     pbias   mpsl_1  VDD  sky130_fd_pr__pfet_01v8  w=2    l=4    nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmp3     slfast  pbias   VDD     VDD  sky130_fd_pr__pfet_01v8  w=2    l=4    nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -106,5 +157,6 @@ xmv2     vmid    VCAS    VSS     VSS  sky130_fd_pr__nfet_01v8  w=0.5  l=4    nf=
 * ---------------------------------------------------------------- wire load
 cngate   ngate   VSS     20f    ; wire-load estimate
 cpbias   pbias   VSS     50f    ; wire-load estimate
+cntail   NTAIL   VSS     50f    ; wire-load estimate
 
 .ends bias

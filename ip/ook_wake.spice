@@ -6,12 +6,12 @@
 
 * signal path
 xdet   VDD VSS IFP IFN DP DN IDET VCAS                  sq_det
-xbb    VDD VSS DP DN BBP BBN IBB FAST FASTB             bb_amp
+xbb    VDD VSS DP DN BBP BBN NTAIL FAST FASTB           bb_amp
 xavg   VDD VSS BBP THR THR IAVG IAVO ON ONB             avg_ota
 xslc   VDD VSS BBP THR SOUT ISL ONB                     slicer
 
 * bias and control
-xbias  VDD VSS IBIAS ON ONB FAST FASTB VCAS IDET IBB IAVG IAVO ISL  bias
+xbias  VDD VSS IBIAS ON ONB FAST FASTB VCAS IDET NTAIL IAVG IAVO ISL  bias
 xctrl  VDD VSS EN RANGE SOUT CHIP ON ONB FAST FASTB     ook_ctrl
 
 * wire-load estimates between blocks
@@ -23,7 +23,7 @@ cw_thr   THR   VSS 20f
 cw_sout  SOUT  VSS 10f
 cw_vcas  VCAS  VSS 20f
 cw_idet  IDET  VSS 20f
-cw_ibb   IBB   VSS 20f
+cw_ntail NTAIL VSS 20f
 cw_iavg  IAVG  VSS 20f
 cw_iavo  IAVO  VSS 20f
 cw_isl   ISL   VSS 20f

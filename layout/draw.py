@@ -438,10 +438,9 @@ def dummy_straps(placed, pins, bar_index):
 # ----------------------------------------------------------------------------
 # bb_amp
 # ----------------------------------------------------------------------------
-# a and b are the BBP and BBN halves of the pair, t the tail units, d the
-# IBB diode, x dummies
+# a and b are the BBP and BBN halves of the pair, t the tail units, x dummies
 BB_PAIR_ROW = "xabbaabbax"
-BB_TAIL_ROW = "xttdttx"
+BB_TAIL_ROW = "xttxttx"
 BB_RL = "x" + "abba" * 5 + "x"
 BB_STRINGS = {
     "a": ["VDD"] + [f"RP{index}" for index in range(1, 10)] + ["BBP"],
@@ -454,6 +453,10 @@ Y_TAIL_BUS = -6.0
 Y_BB_GATE = {"a": 18.0, "b": 19.0}
 Y_FAST_CAPS, Y_BB_RL, Y_SWITCH, Y_BANK = 27.0, 58.0, 83.0, 93.0
 Y_TAIL_ROW = -19.7
+Y_TAIL_RS, Y_COMMON = -30.0, 20.0
+
+# the tail source bus leaves the row at -x, the VSS drops lie outside the row at +x
+X_TS_DROP, X_VSS_DROP, X_COMMON = -35.0, 34.5, 40.0
 
 # the output spines, the bank lines and the switch columns, at -x for BBP and +x for BBN
 X_SPINE, X_BANK_LINE, X_SWITCH = 36.0, 32.0, 34.0
@@ -530,32 +533,54 @@ def draw_bb_amp():
         track(cell, gates[kind], "x", Y_BB_GATE[kind], width=0.5, stub_width=0.3)
         label(cell, MET2, net, 0.0, Y_BB_GATE[kind])
 
-    # ---------------------------------------------------------------- tail mirror
+    # ---------------------------------------------------------------- tail
     # Turned a half turn, so that its ring bar faces the ring bar of the pair.
     tail, tail_pins = mos_row(cell, load_unit("nfet_w2_l8"), BB_TAIL_ROW, Y_TAIL_ROW, rotation=180)
     ring_pair, ring_tail = pair[0].box(pins["ring_met1"]), tail[0].box(tail_pins["ring_met1"])
     rect(cell, MET1, row_left, ring_tail[1], row_right, ring_pair[3])
     label(cell, MET1, "VSS", 0.0, (ring_tail[3] + ring_pair[1]) / 2)
-    ibb = []
+    gates, sources = [], []
     y_tail_drain = tail[0].centre(tail_pins["D"])[1]
-    source, drain, gate, ring_bar = (tail_pins[name] for name in ("S", "D", "G", "ring_met1"))
+    source, drain = tail_pins["S"], tail_pins["D"]
+    # The source bus runs along the far ends of the source strips, clear of
+    # the drain bus through their middles.
+    y_source = tail[0].box(source)[1] + 0.25
     for device, kind in zip(tail, BB_TAIL_ROW):
         if kind == "x":
             continue
-        device.rect(MET1, (source[0], ring_bar[3] - 0.1, source[2], source[1] + 0.1))
-        if kind == "d":
-            device.rect(MET1, (gate[2] - 0.2, drain[3] - 0.1, drain[2], gate[3]))
-        else:
-            via(cell, device.centre(drain)[0], y_tail_drain, MET1, MET2)
-        ibb.append(device.centre(gate))
+        via(cell, device.centre(drain)[0], y_tail_drain, MET1, MET2)
+        x_source = device.centre(source)[0]
+        via(cell, x_source, y_source, MET1, MET2)
+        sources.append(x_source)
+        gates.append(device.centre(tail_pins["G"]))
     tail_left, tail_right = tail[0].box(tail_pins["ring_top"]), tail[-1].box(tail_pins["ring_top"])
     wire(cell, MET2, (tail_left[0], y_tail_drain), (tail_right[2], y_tail_drain), 0.5)
     via(cell, 0.0, y_tail_drain, MET2, MET3)
     via(cell, 0.0, Y_TAIL_BUS, MET2, MET3)
     wire(cell, MET3, (0.0, Y_TAIL_BUS), (0.0, y_tail_drain), 0.4)
-    y_ibb = Y_TAIL_ROW - 3.5
-    track(cell, ibb, "x", y_ibb, width=0.5, stub_width=0.3)
-    label(cell, MET2, "IBB", 0.0, y_ibb)
+    y_gate = Y_TAIL_ROW - 3.5
+    track(cell, gates, "x", y_gate, width=0.5, stub_width=0.3)
+    label(cell, MET2, "NTAIL", 0.0, y_gate)
+
+    # RS, three bars in series below the row
+    rs_unit = load_unit("rhp_l53p83_x3")
+    rs_pins = resistor_pins(rs_unit)
+    rs = Placed(cell, rs_unit, 0.0, Y_TAIL_RS, rotation=90)
+    heads = {end: [rs.box(b) for b in rs_pins[end]] for end in ("top", "bottom")}
+    for end, bars in (("bottom", (0, 1)), ("top", (1, 2))):
+        first, second = heads[end][bars[0]], heads[end][bars[1]]
+        rect(cell, MET1, min(first[0], second[0]), min(first[1], second[1]),
+             max(first[2], second[2]), max(first[3], second[3]))
+    x_in, y_in = rs.centre(rs_pins["top"][0])
+    x_out, y_out = rs.centre(rs_pins["bottom"][2])
+    wire(cell, MET2, (X_TS_DROP, y_source), (max(sources), y_source), 0.4)
+    wire(cell, MET2, (X_TS_DROP, y_source), (X_TS_DROP, y_in), 0.4)
+    wire(cell, MET2, (X_TS_DROP, y_in), (x_in, y_in), 0.4)
+    via(cell, x_in, y_in, MET1, MET2)
+    y_vss = (ring_tail[1] + ring_tail[3]) / 2
+    wire(cell, MET1, (x_out, y_out), (X_VSS_DROP, y_out), 0.3)
+    wire(cell, MET1, (X_VSS_DROP, y_out), (X_VSS_DROP, y_vss), 0.3)
+    wire(cell, MET1, (tail_right[2] - 0.2, y_vss), (X_VSS_DROP, y_vss), 0.23)
 
     # ---------------------------------------------------------------- output balance
     # The top plate is BBN, the bottom plate goes to the ring bar of the tail row.
@@ -565,13 +590,33 @@ def draw_bb_amp():
     via(cell, bar[0] + 0.5, y_bar, MET3, MET4)
     wire(cell, MET3, (X_SPINE, y_bar), (bar[0] + 0.5, y_bar), 0.4)
     spine["BBN"].append(y_bar)
-    x_vss, y_vss = plate[2] - 0.5, (ring_tail[1] + ring_tail[3]) / 2
+    x_vss = plate[2] - 0.5
     wire(cell, MET3, (x_vss, plate[1]), (x_vss, y_vss), 0.4)
     via(cell, x_vss, y_vss, MET1, MET3)
     wire(cell, MET1, (tail_right[2] - 0.2, y_vss), (x_vss, y_vss), 0.23)
 
+    # ---------------------------------------------------------------- common-mode capacitors
+    # BBP left and BBN right, outside the spines. The top plates reach the
+    # spines from their lower bars; the bottom plates drop to VSS at the
+    # height of the tail ring.
+    cg_unit = load_unit("mim_w22")
+    cg_width = mim_pins(cg_unit)["bottom"][2] - mim_pins(cg_unit)["bottom"][0]
+    for net, sign in (("BBP", -1), ("BBN", 1)):
+        x0 = X_COMMON if sign > 0 else -X_COMMON - cg_width
+        bar, plate = mim_array(cell, cg_unit, 1, 1, x0, Y_COMMON)
+        y_bar = (bar[1] + bar[3]) / 2
+        x_bar = bar[0] + 0.5 if sign > 0 else bar[2] - 0.5
+        via(cell, x_bar, y_bar, MET3, MET4)
+        wire(cell, MET3, (sign * X_SPINE, y_bar), (x_bar, y_bar), 0.4)
+        spine[net].append(y_bar)
+        x_drop = plate[2] - 0.5 if sign > 0 else plate[0] + 0.5
+        wire(cell, MET3, (x_drop, plate[1]), (x_drop, y_vss), 0.4)
+        via(cell, x_drop, y_vss, MET1, MET3)
+        x_ring = x_vss if sign > 0 else tail_left[0] + 0.2
+        wire(cell, MET1, (x_ring, y_vss), (x_drop, y_vss), 0.23)
+
     # ---------------------------------------------------------------- fast-range capacitor
-    for net, y_bus in zip(("BBP", "BBN"), mim_pair(cell, load_unit("mim_w18"), 1, 1, Y_FAST_CAPS,
+    for net, y_bus in zip(("BBP", "BBN"), mim_pair(cell, load_unit("mim_w16"), 1, 1, Y_FAST_CAPS,
                                                    (-X_SPINE, X_SPINE))):
         spine[net].append(y_bus)
 
@@ -629,7 +674,7 @@ def draw_bb_amp():
     label(cell, MET2, "VDD", x_track["VDD"], y_head["VDD"])
 
     # ---------------------------------------------------------------- sensitive-range bank
-    y_buses = mim_pair(cell, load_unit("mim_w26"), 2, 3, Y_BANK, (-X_BANK_LINE, X_BANK_LINE))
+    y_buses = mim_pair(cell, load_unit("mim_w28"), 2, 3, Y_BANK, (-X_BANK_LINE, X_BANK_LINE))
     for bank, sign, y_bus in (("BANKP", -1, y_buses[0]), ("BANKN", 1, y_buses[1])):
         wire(cell, MET3, (sign * X_BANK_LINE, min(bank_line[bank])), (sign * X_BANK_LINE, y_bus), 0.4)
 

@@ -16,8 +16,10 @@ set units {
     nfet_w2_l0p15   sky130_fd_pr__nfet_01v8         {w 2 l 0.15 nf 1 m 1 guard 1 topc 1 botc 0 viagb 100}
     pfet_w4_l0p15   sky130_fd_pr__pfet_01v8         {w 4 l 0.15 nf 1 m 1 guard 1 topc 1 botc 0 viagb 100}
     rhp_l97_x22     sky130_fd_pr__res_high_po_0p35  {l 97 nx 22}
-    mim_w18         sky130_fd_pr__cap_mim_m3_1      {w 18 l 18 nx 1 ny 1}
-    mim_w26         sky130_fd_pr__cap_mim_m3_1      {w 26 l 26 nx 1 ny 1}
+    mim_w16         sky130_fd_pr__cap_mim_m3_1      {w 16 l 16 nx 1 ny 1}
+    mim_w28         sky130_fd_pr__cap_mim_m3_1      {w 28 l 28 nx 1 ny 1}
+    mim_w22         sky130_fd_pr__cap_mim_m3_1      {w 22 l 22 nx 1 ny 1}
+    rhp_l53p83_x3   sky130_fd_pr__res_high_po_0p35  {l 53.83 nx 3}
     mim_w4p5        sky130_fd_pr__cap_mim_m3_1      {w 4.5 l 4.5 nx 1 ny 1}
 }
 

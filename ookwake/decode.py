@@ -127,10 +127,17 @@ def main(argv=None):
     args = parser.parse_args(argv)
     if not set(args.bits) <= {"0", "1"} or not args.bits:
         parser.error("--bits takes a string of 0 and 1")
+    for option, value in (("--chip-us", args.chip_us), ("--vdd", args.vdd)):
+        if not (np.isfinite(value) and value > 0):
+            print(f"Error: {option} must be a number greater than 0, not {value:g}", file=sys.stderr)
+            return 2
+    if not np.isfinite(args.start_us):
+        print(f"Error: --start-us must be a finite number, not {args.start_us:g}", file=sys.stderr)
+        return 2
     try:
         time, signals = waveform.read(args.file)
         errors, report = decode(time, signals[:, 0], args.vdd, args.start_us * 1e-6, args.chip_us * 1e-6, args.bits)
-    except waveform.WaveformError as error:
+    except (waveform.WaveformError, OSError) as error:
         print(f"Error: {error}", file=sys.stderr)
         return 2
     print(f"bit_errors = {errors}")

@@ -305,6 +305,8 @@ def measure(root, folder, header, netlist, printed):
         printed[f"noise_density_{tag}_nv"] = this.noise_density * 1e9
         printed[f"noise_rms_{tag}_uv"] = baseband[tag]["noise_rms"] * 1e6
         printed[f"hyst_over_step_{tag}"] = this.hysteresis / channel.step_bbp(IF_AMPLITUDE, tag)
+        # the rest level of bbp - thr is minus the averager offset
+        printed[f"trip_sigma_{tag}"] = (this.trip_up + this.averager_offset) / baseband[tag]["noise_rms"]
 
     gc_model = channel.conversion_gain(IF_AMPLITUDE)
     step_model = channel.step_bbp(IF_AMPLITUDE, "fast")

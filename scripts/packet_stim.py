@@ -8,6 +8,7 @@ The envelope is 1 in a mark chip and 0 in a space chip, with 1 us edges. The
 IF source of a deck multiplies it into the carrier.
 """
 
+import random
 from pathlib import Path
 
 PREAMBLE = "101010"
@@ -15,6 +16,16 @@ DATA = "1001"
 EDGE = 1e-6
 
 LONG_DATA = "110010101110"
+
+
+def random_data(count, seed):
+    bits = random.Random(seed).getrandbits(count)
+    return format(bits, f"0{count}b")
+
+
+# long random packets for the noisy benches, from fixed seeds
+NOISY_FAST_DATA = random_data(200, seed=1)
+NOISY_SENS_DATA = random_data(50, seed=2)
 
 PACKETS = {
     # name: (preamble starts in s, chip time in s, data bits)
@@ -25,7 +36,12 @@ PACKETS = {
     "seq_en_drop":        ([1.02e-3, 2.42e-3], 25e-6, DATA),
     "seq_range_to_sens":  ([1.52e-3], 250e-6, DATA),
     "seq_range_to_fast":  ([6.02e-3], 25e-6, DATA),
+    "packet_noisy_fast":  ([1.02e-3], 25e-6, NOISY_FAST_DATA),
+    "packet_noisy_sens":  ([9.52e-3], 250e-6, NOISY_SENS_DATA),
 }
+
+# packets whose data bits also go to a .bits file for the decoder's --bits
+BITS_FILES = ("packet_noisy_fast", "packet_noisy_sens")
 
 
 def chips(bits):
@@ -55,7 +71,10 @@ def write(name, starts, chip, data):
              "venv env 0 pwl("]
     lines += [f"+ {time:.7e} {level}" for time, level in points]
     lines.append("+ )")
-    Path(__file__).parent.parent.joinpath("bench", "stim", f"{name}.inc").write_text("\n".join(lines) + "\n")
+    folder = Path(__file__).parent.parent.joinpath("bench", "stim")
+    folder.joinpath(f"{name}.inc").write_text("\n".join(lines) + "\n")
+    if name in BITS_FILES:
+        folder.joinpath(f"{name}.bits").write_text(data + "\n")
 
 
 if __name__ == "__main__":

@@ -2,12 +2,16 @@
 # test_decode.py  Manchester chip decoder
 # ----------------------------------------------------------------------------
 
+import os
+import subprocess
+import sys
 from pathlib import Path
 
 import pytest
 
 from ookwake import decode
 
+ROOT = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).parent / "cases"
 ARGS = ["--vdd", "1.8", "--start-us", "100", "--chip-us", "25", "--bits", "1001"]
 PREAMBLE = "100110011001"
@@ -123,18 +127,66 @@ def test_pulse_at_a_chip_boundary_is_counted(capsys):
 
 # broken inputs
 
+def refused(capsys, argv):
+    """The exit code and the one line on stderr of a refused run, which prints nothing on stdout."""
+    code = decode.main(argv)
+    printed = capsys.readouterr()
+    assert code != 0
+    assert printed.out == ""
+    lines = printed.err.splitlines()
+    assert len(lines) == 1 and lines[0].startswith("Error: ")
+    return code, lines[0]
+
+
+def with_option(name, value):
+    args = list(ARGS)
+    args[args.index(name) + 1] = value
+    return args
+
+
+@pytest.mark.parametrize("value", ["0", "-25", "nan"])
+def test_chip_time_not_above_zero_is_refused(capsys, value):
+    code, line = refused(capsys, [str(CASES / "chips_good.txt"), *with_option("--chip-us", value)])
+    assert code == 2 and "--chip-us" in line
+
+
+@pytest.mark.parametrize("value", ["0", "-1.8", "nan"])
+def test_supply_not_above_zero_is_refused(capsys, value):
+    code, line = refused(capsys, [str(CASES / "chips_good.txt"), *with_option("--vdd", value)])
+    assert code == 2 and "--vdd" in line
+
+
 def test_missing_file_fails(tmp_path, capsys):
-    code = decode.main([str(tmp_path / "absent.txt"), *ARGS])
-    assert code == 2
-    assert "bit_errors" not in capsys.readouterr().out
+    code, line = refused(capsys, [str(tmp_path / "absent.txt"), *ARGS])
+    assert code == 2 and "absent.txt" in line
 
 
 @pytest.mark.parametrize("text", ["", "0 0\n", "time v(chip)\n0 0\n1 1\n", "0 0\n1e-4 nan\n", "0 0 0\n1 1\n", "1e-3 0\n0 0\n"])
 def test_garbled_file_fails(tmp_path, capsys, text):
     path = tmp_path / "chip.txt"
     path.write_text(text)
-    assert decode.main([str(path), *ARGS]) == 2
-    assert capsys.readouterr().out == ""
+    code, line = refused(capsys, [str(path), *ARGS])
+    assert code == 2 and "chip.txt" in line
+
+
+def run_module(cwd, *argv):
+    """python3 -m ookwake.decode from another folder, the package on the path as an install puts it."""
+    env = dict(os.environ, PYTHONPATH=str(ROOT))
+    return subprocess.run([sys.executable, "-m", "ookwake.decode", *argv], cwd=cwd, env=env,
+                          capture_output=True, text=True, timeout=60)
+
+
+def test_module_runs_from_another_folder(tmp_path):
+    result = run_module(tmp_path, str(CASES / "chips_good.txt"), *ARGS)
+    assert result.returncode == 0
+    assert "bit_errors = 0" in result.stdout.splitlines()
+
+
+def test_module_refuses_a_zero_supply_from_another_folder(tmp_path):
+    result = run_module(tmp_path, str(CASES / "chips_good.txt"), *with_option("--vdd", "0"))
+    assert result.returncode == 2
+    assert result.stdout == ""
+    assert len(result.stderr.splitlines()) == 1 and "--vdd" in result.stderr
 
 
 def test_record_starting_after_preamble_fails(tmp_path, capsys):

@@ -84,9 +84,12 @@ extraction output is committed.
 
 ## Commands
 
-The drawn cells, which CI builds before the sign-off:
+The drawn cells, which CI builds before the sign-off, and their PNG views
+in doc/plots/ (``make layout-plots`` runs ``make gds`` first, then
+scripts/plot_layout.py):
 
     make gds
+    make layout-plots
 
 The sensitive packet at typical, about three minutes:
 
@@ -108,6 +111,14 @@ minute:
 
 The datasheet curves, after the model records, with ``make plots``.
 
+The chip decoder, from any folder once the package is installed
+(`python3 -m pip install .` at the root). It reads a wrdata file of time and
+v(chip) and prints bit_errors, preamble_ok, latency_us and glitches; a chip
+time or supply of zero or less, a missing or a garbled file stops it with
+one line on stderr and exit code 2:
+
+    python3 -m ookwake.decode chip.txt --vdd 1.8 --start-us 1020 --chip-us 25 --bits 1001
+
 Records of long runs (doc/records.rst), each a make target: ``sequences``,
 ``idle-mismatch``, ``crossings``, ``offset-packets``, ``strong-packets``,
 ``offset-ff-hot``, ``noise-fast`` and ``sens-direct``.
@@ -123,8 +134,10 @@ The project needs `signoff`, the sign-off command installed on the machine
 (`signoff help`). Only a run whose last line is SIGNOFF PASS is signed off.
 It also needs ngspice 45, Magic, Icarus Verilog, Yosys, OpenROAD with
 OpenSTA and KLayout, OpenROAD-flow-scripts in $FLOW_HOME, the SKY130 PDK
-under $PDK_ROOT, GNU make, and Python 3.11 with numpy, scipy, pytest and
-gdstk, which .ci/run installs (matplotlib only for ``make plots``).
+under $PDK_ROOT, GNU make, and Python 3.11 with numpy, scipy, pytest,
+gdstk, matplotlib (``make plots``) and klayout (``make layout-plots``), and
+the project package ookwake (`python3 -m pip install .`), all of which
+.ci/run installs.
 
 The wall time of each signoff run is printed by `make test`. On the 8-core
 machine of the run above .ci/run took 552 s in all, of which the signoff
