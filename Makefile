@@ -70,6 +70,14 @@ offset-ff-hot:
 noise-fast:
 	signoff sim $(MAIN) snr --corner ss_cold --at fast=1 --out build/records/noise_fast_ss_cold
 
+# decision noise by block at every corner, both ranges
+.PHONY: noise-split
+
+noise-split:
+	for corner in tt ss_cold ff_hot; do \
+	    signoff sim $(MAIN) noise_split --corner $$corner --out build/records/noise_split_$$corner || exit 1; \
+	done
+
 # crossed corners, each block's shortest benches, outside CI
 CROSSINGS := ff_70c_1v62 ss_0c_1v98 tt_0c tt_70c ss_rc_low ff_rc_high
 BLOCK_BENCHES := det_gain bb_ac avg_dc stab slicer_dc offset bias_op idd
@@ -168,6 +176,24 @@ $(NOISY)/%.csv:
 	$(PYTHON) -m ookwake.noisy compare $(call model_channel,$(call noisy_part,2)) --range $(call noisy_part,1) \
 	    --amplitude $$amplitude --decoded $(patsubst %.log,%/spec/*/*/post.log,$^) \
 	    --sent bench/stim/packet_noisy_$(call noisy_part,1).bits --corner $(call noisy_part,2) --out $@
+
+# glitches of noisy fast packets 2 dB above the model's sensitivity at each
+# corner, after the model runs of noisy-packets or model-records
+.PHONY: noisy-glitches
+
+noisy-glitches:
+	mkdir -p $(NOISY)/glitches
+	for corner in $(NOISY_CORNERS); do \
+	    log=build/records/model_extracted_$$corner/spec/model/$$corner/command.log; \
+	    sens=$$(sed -n 's/^sens_fast_mv = //p' $$log); \
+	    test -n "$$sens" || { echo "no sens_fast_mv in $$log" >&2; exit 1; }; \
+	    amplitude=$$(python3 -c "print(f'{$$sens * 10 ** (2 / 20) * 1e-3:.5f}')"); \
+	    signoff sim $(MAIN) packet_noisy_fast --corner $$corner -j 1 --at amp=$$amplitude --at seed=1 \
+	        --out $(NOISY)/glitches/$$corner > $(NOISY)/glitches_$$corner.log & \
+	done; wait
+	for corner in $(NOISY_CORNERS); do \
+	    grep -h '^packet_noisy_fast.*glitches=' $(NOISY)/glitches_$$corner.log || exit 1; \
+	done
 
 # datasheet curves (needs matplotlib), after make model-records
 plots:

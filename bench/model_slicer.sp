@@ -59,6 +59,27 @@ foreach range 1 0
   let down_mv = 40 - 80*(t_down - 4.2m)/4m
   echo "trip_up_mv_$range = $&up_mv"
   echo "trip_down_mv_$range = $&down_mv"
+
+  * Steps from 5 mV below the down trip to 1 mV and 4 mV past the up trip,
+  * for the response time of the slicer near its trip point. The levels are
+  * kept as strings, because each transient starts a new plot.
+  set halfv = "$&half"
+  set upv = "$&up_mv"
+  let low = (down_mv - 5)*1e-3
+  set lowv = "$&low"
+  foreach over 1 4
+    let high = ($upv + $over)*1e-3
+    set highv = "$&high"
+    let span_mv = (high - $lowv)*1e3
+    set spanv = "$&span_mv"
+    alter @vramp[pwl] = [ 0 $lowv 0.2m $lowv 0.2001m $highv 0.4m $highv ]
+    tran 20n 0.4m 0 20n
+    meas tran t_step when v(sout)=$halfv rise=1 from=0.2m
+    let delay_us = (t_step - 0.2001m)*1e6
+    echo "step_delay_{$over}_us_$range = $&delay_us"
+    echo "step_span_{$over}_mv_$range = $spanv"
+  end
+  alter @vramp[pwl] = [ 0 -40m 0.1m -40m 4.1m 40m 4.2m 40m 8.2m -40m ]
 end
 .endc
 

@@ -16,9 +16,21 @@ device in weak inversion at 60 nA a unit. A resistively loaded NMOS pair
 that sets the baseband pole of each range. A two-stage subthreshold OTA-C
 follower (avg_ota) takes the running mean of bbp as the threshold thr, and
 a comparator with hysteresis (slicer) slices bbp against it, with both trip
-points a few millivolts above thr so that CHIP rests low with no carrier.
-One reference current biases every branch, and EN low turns every branch
-off and holds CHIP low.
+points above thr so that CHIP rests low with no carrier. One reference
+current biases every branch, and EN low turns every branch off and holds
+CHIP low.
+
+The decision is single-ended, so the common mode of bb_amp must stay off
+bbp. The bb_amp tail is fed from a gate line that the bias block filters
+(5 Mohm into about 20 pF), the tail carries source degeneration, the PMOS
+gate line of the bias block is filtered as well, and each bb_amp output has
+about 1 pF to VSS, which puts the common-mode pole near the differential
+one. The detector then sets the decision noise in both ranges. The slicer's
+idle shift and hysteresis are fractions of ISL steered into matched source
+resistors of its input pair, so both trip points follow ISL, which is three
+times larger in the fast range, like the decision noise. The averager's
+mirrors are self-cascoded on both sides, which holds thr within 0.3 mV of
+bbp at rest in both ranges.
 
 Every figure below says whether it comes from the model, from the
 schematic, or from the extracted detector and gain stage (sq_det and
@@ -68,8 +80,9 @@ by the runs named, which pass at the corners given. Each run names its view:
 extracted is the channel with sq_det and bb_amp simulated from their
 layouts and the other blocks as schematic; the averager and slicer are not
 drawn, so their own figures are schematic. "CI run" is the whole signoff
-run of commit b276ed9; make targets are records of long runs
-(doc/records.rst).
+run named in section 5. Make targets are records of long runs
+(doc/records.rst); those marked 974f8a6 were run on the design of that
+commit, before the decision path was revised, and not again since.
 
 .. list-table::
    :header-rows: 1
@@ -86,51 +99,66 @@ run of commit b276ed9; make targets are records of long runs
      - 1.0 ms
      - 6.0 ms (direct start)
      - extracted: packet_fast, every corner (CI run); packet_sens_direct,
-       tt (``make sens-direct``)
+       tt (``make sens-direct``, 974f8a6)
    * - Quick sensitive start, EN with RANGE high, RANGE falling 1.0 ms
        later, then the preamble
      -
      - 0.5 ms after RANGE falls, 1.5 ms after EN (also one chip, 0.25 ms,
        after RANGE falls 1.25 ms after EN, decoded at tt)
-     - extracted: packet_sens, tt (CI run), ss_cold and ff_hot
-       (``make sens-corners``); seq_range_to_sens, tt (``make seq-range``)
+     - extracted: packet_sens, tt (CI run); ss_cold and ff_hot
+       (``make sens-corners``, 974f8a6); seq_range_to_sens, tt
+       (``make seq-range``, 974f8a6)
    * - RANGE rising one chip before a fast preamble
      - decodes
      -
-     - extracted: seq_range_to_fast, tt (``make seq-range``)
+     - extracted: seq_range_to_fast, tt (``make seq-range``, 974f8a6)
    * - Latency from IF chip edge to CHIP edge
      - 4.7 to 6.1 us
      - 24.5 to 30.3 us
      - extracted: decoder latency of packet_fast and packet_sens (CI run)
-       and of ``make sens-corners``, ``make seq-range`` and
-       ``make sens-direct``
-   * - Slicer delay
-     - 1.15 to 1.65 us
-     - 1.8 to 3.0 us
-     - schematic: slicer_dc, three corners
+   * - Slicer delay, 20 mV overdrive
+     - 1.1 to 1.2 us
+     - 2.1 to 2.5 us
+     - schematic: slicer_dc, three corners (signoff sim)
+   * - Slicer delay, 1 mV and 4 mV past the up trip, tt
+     - 3.1, 1.8 us
+     - 6.1, 3.4 us
+     - schematic: model bench (``make model-records``)
    * - Averager time constant
-     - 78 to 104 us
-     - 655 to 872 us
-     - schematic averager: model bench (model), three corners
+     - 82 to 106 us
+     - 722 to 918 us
+     - schematic averager: model bench (``make model-records``), three
+       corners
    * - CHIP while EN is low
      - held low (below 5 nV in the run)
      - held low
-     - extracted: seq_en_drop, tt (``make seq-en-drop``)
+     - extracted: seq_en_drop, tt (``make seq-en-drop``, 974f8a6)
 
 The threshold starts at VDD when EN rises and falls onto the rest level of
-bbp, so a preamble sent before it has settled is lost. A RANGE change needs
-no warm-up otherwise, because the rest level and gain of bbp are the same in
-both ranges, and the averager's output stage keeps its bias across the
-change.
+bbp, so a preamble sent before it has settled is lost. The rest level and
+gain of bbp are the same in both ranges, but the averager's fold node
+moves at a RANGE change and carries charge onto thr: with bbp held,
+switching from the fast to the sensitive range lifts thr by 14 to 20 mV
+50 us later, and the reverse change lowers it by about 28 mV, which settles
+to 0.5 mV in 3.4 to 3.8 ms (schematic averager alone, tt, ss_cold and
+ff_hot, a short check run while the averager was changed and not kept as a
+bench). A packet near the sensitivity right
+after a RANGE change is therefore not assured (design failures, note 34).
 
 4. Operating ranges
 -------------------
 
 Both ranges are given side by side below, at tt unless noted. Sensitivity
-is the IF amplitude (differential peak) at a bit-error rate of 10^-3 from
-the model over 10^5 bits a point, with the model's parameters taken either
-from the schematic or with sq_det and bb_amp extracted (records of runs,
-section 8). "CI run" is the whole signoff run of commit b276ed9.
+is the IF amplitude (differential peak) at a bit-error rate of 10^-3 as the
+model bench prints it (sens_fast_mv and sens_sens_mv, 100 packets of 200
+data bits a point), with the model's parameters taken from the schematic or
+with sq_det and bb_amp extracted (``make model-records``, whose model runs
+are kept under build/records/model_VIEW_CORNER). The model takes the
+averager's measured poles and the slicer's measured step response. Against
+seeded noisy transistor packets it is still optimistic: the transistors
+made about twice the errors it predicts at 3 and 8 % BER in the fast range
+at tt (records of runs, section 10), about 0.3 dB of amplitude, so the
+sensitivities below are the model's and carry that caveat.
 
 .. list-table::
    :header-rows: 1
@@ -140,50 +168,83 @@ section 8). "CI run" is the whole signoff run of commit b276ed9.
      - Sensitive range
      - Source
    * - Supply current, bias included (uA)
-     - 7.08
-     - 5.78
-     - extracted, idd, CI run
+     - 7.47
+     - 5.82
+     - extracted, idd, tt (signoff sim)
    * - Supply current with no carrier, tt, ss_cold, ff_hot (uA)
-     - 7.29, 6.99, 7.61
-     - 5.75, 5.53, 5.99
-     - extracted, idle, CI run
+     - 7.53, 7.28, 7.78
+     - 5.82, 5.63, 6.02
+     - extracted, idle (signoff sim)
    * - Baseband -3 dB, tt (kHz)
-     - 45.2
-     - 4.87
-     - extracted, bb_ac, CI run
+     - 39.7
+     - 4.21
+     - extracted, bb_ac (signoff sim)
    * - Warm-up from EN
      - 1.0 ms
      - 1.5 ms (quick) or 6.0 ms (direct)
      - section 3
-   * - Noise at the slicer input, 1 Hz to 10 MHz (mV rms, .noise estimate)
-     - 1.65
-     - 0.99
-     - extracted, idle, CI run
+   * - Decision noise, 1 Hz to 10 MHz (mV rms, .noise estimate)
+     - 1.24
+     - 0.467
+     - extracted, noise_split (``make noise-split``)
+   * - Upward trip point above the mean at rest (mV)
+     - 4.21
+     - 1.79
+     - trip from the schematic slicer, averager offset added, model bench
    * - Sensitivity at tt, schematic (mV)
-     - 10.8
-     - 10.4
+     - 9.10
+     - 5.69
      - model
    * - Sensitivity at tt, extracted (mV)
-     - 10.9
-     - 10.5
+     - 9.23
+     - 5.63
      - model
    * - Sensitivity over the three corners, extracted (mV)
-     - 9.8 to 12.9
-     - 9.2 to 13.6
+     - 8.35 to 10.97
+     - 5.10 to 6.89
      - model
    * - Bit errors at 20 mV
      - 0 (every corner)
-     - 0 (tt; ss_cold and ff_hot recorded)
-     - extracted, packet_fast and packet_sens
-   * - Bit errors at 10 mV
-     - 0 (every corner, no noise)
+     - 0 (tt)
+     - extracted, packet_fast and packet_sens (CI run)
+   * - Bit errors at 10 mV, no noise
+     - 0, with no stray pulse (every corner)
      -
-     - extracted, packet_fast_10mv
+     - extracted, packet_fast_10mv (signoff sim)
 
-The model's bit-error rate against amplitude is drawn below for both
-ranges at the three corners. The sensitive range gains little over the
-fast range, although its noise is lower, because the averager leaves thr
-3.0 to 3.6 mV above bbp in that range, on top of the slicer's idle offset.
+The model's sensitivity before and after extraction, in mV, is given per
+corner below (model bench, ``make model-records``). Extraction lowers the
+bandwidth and the noise together, so it moves the sensitivity by less than
+0.3 mV.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Fast, schematic
+     - Fast, extracted
+     - Sensitive, schematic
+     - Sensitive, extracted
+   * - tt
+     - 9.10
+     - 9.23
+     - 5.69
+     - 5.63
+   * - ss_cold
+     - 8.29
+     - 8.35
+     - 5.10
+     - 5.10
+   * - ff_hot
+     - 10.72
+     - 10.97
+     - 6.71
+     - 6.89
+
+The sensitive range is now about 3.6 mV more sensitive than the fast range,
+because its decision noise is 2.7 times lower and its trip points scale
+with it. The model's bit-error rate against amplitude is drawn below for
+both ranges at the three corners.
 
 .. figure:: plots/bit_error_rate.png
 
@@ -348,7 +409,9 @@ of the channel runs with both cells extracted. In sq_det, M1a, M1b and the
 replica units are placed in common centroid with dummies at both ends, the
 two cascodes side by side and the load strings interdigitated with dummy
 segments. In bb_amp the input pair is in common centroid, the load strings
-are interdigitated and each MIM bank is a unit array beside its switches.
+are interdigitated, each MIM bank is a unit array beside its switches, the
+tail's source resistor lies below the tail row and the two common-mode
+capacitors lie outside the output spines.
 The averager, slicer, bias and logic are not drawn.
 
 The following table gives the size of each drawn cell.
@@ -365,13 +428,16 @@ The following table gives the size of each drawn cell.
      - 57,948
      - 3,639
    * - bb_amp
-     - 123.5 x 199.0
-     - 24,570
-     - 1,278
+     - 127.7 x 213.3
+     - 27,240
+     - 1,505
 
 The extracted capacitance replaced the wire-load estimates of the
 schematic, as the next table gives (pex of signoff/sq_det.toml and
-signoff/bb_amp.toml, to VSS unless noted).
+signoff/bb_amp.toml, to VSS unless noted). The bb_amp node figures are
+those of its layout before the tail and the range banks were changed and
+have not been read again; its total wiring above is from the present
+layout (signoff run of signoff/bb_amp.toml, 2026-12-25).
 
 .. list-table::
    :header-rows: 1
@@ -415,8 +481,9 @@ MIM model. It is Magic's metal 4 over metal 3 overlap capacitance, about
    make layout-plots).
 
 The averager, slicer, bias and logic are not drawn. The whole channel is
-estimated at about 0.12 mm2: the drawn cells (82,518 um2 together), the
-averager at about 31,000 um2 (twice its device area, with its 16 MIM units
-over the devices), the slicer and bias at about 1,500 um2 each, and the
-logic at 1,600 um2 (the core of its flow run). This is an estimate from the
-netlists, not a drawn figure.
+estimated at about 0.15 mm2: the drawn cells (85,188 um2 together), the
+averager at about 32,000 um2 (twice its device area, with its 16 MIM units
+over the devices), the slicer at about 4,000 um2, the bias block at about
+25,000 um2 (twice the area of its 8 mm of filter resistor, its MOS
+capacitors and its mirrors), and the logic at 1,600 um2 (the core of its
+flow run). This is an estimate from the netlists, not a drawn figure.

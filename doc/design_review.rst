@@ -7,8 +7,13 @@ reading of the plan and the specification added two cases (items 9 and 10);
 each of those was then simulated on the first-cut schematic. Item 11 was
 found in the first-cut simulations. Rows 12 to 22 were found in the runs
 that closed the corners, the sequences and the drawn cells, and in the
-review of the two-stage averager that replaced the single-stage one. The
-table below gives each finding, its severity, the fix and what covers it.
+review of the two-stage averager that replaced the single-stage one. Rows
+23 to 32 are the findings of the review of the landed design and of the
+second revision of the decision path in the plan (its section 10). Rows 33
+to 38 come from the review of the chosen decision-path topology by one
+reviewer who had only the specification and the plan, made before the
+design work. The table below gives each finding, its severity, the fix and
+what covers it.
 The figures in the failing-case column of rows 1 to 10 are the review's
 hand calculations. All other figures come from the bench runs named beside
 them, made with ``signoff sim`` on 2026-12-24 and 2026-12-25 with sq_det and
@@ -258,3 +263,140 @@ records of runs (doc/records.rst), cited by section number and title.
      - The idle window starts 8 ms after RANGE falls.
      - idle at every corner (signoff run) and ``make idle-mismatch``
        (records of runs, section 2, Idle channel with mismatch).
+   * - 23
+     - The decision slices bbp alone. Bias-chain and bb_amp tail noise reach
+       bbp as common mode, which the differential range bank does not
+       filter: 38 % of the fast and 76 % of the sensitive decision noise at
+       tt, so the sensitive range was no more sensitive than the fast one.
+     - degrades margin
+     - The common mode is removed at its source (the third way of the
+       plan): filtered gate lines for the bb_amp tail and for the PMOS
+       copies of the bias block, a degenerated tail and a common-mode
+       capacitor on each bb_amp output (design failures, notes 29 to 31).
+     - noise_split at every corner (rows decision_noise_fast and _sens,
+       bias_tail_share_fast and _sens) and the model sensitivity rows, in
+       the signoff run. The split before and after is in the records of
+       runs, section 9, Decision noise by block.
+   * - 24
+     - One of 30 mismatch samples at tt toggles CHIP 21 times in the fast
+       idle window with no noise, and no row runs the idle channel with
+       mismatch.
+     - degrades margin
+     - Not yet fixed. The slicer's hysteresis is now a current times a
+       matched resistor pair and its kick is under 0.3 mV, but the idle
+       channel under mismatch is not yet run as a row.
+     - Listed in signoff/pending (idle_mismatch).
+   * - 25
+     - The model's sensitivity was never set against noisy transistors:
+       seeded noisy packets at tt gave about 4 % BER where the model put
+       1e-3.
+     - degrades margin
+     - Noisy transistor packets against the model's Poisson interval at
+       two amplitudes a corner. The model now carries the averager's
+       measured poles and the slicer's step response (records of runs,
+       section 10, Model against noisy transistors).
+     - ``make noisy-packets``, recorded in the records of runs, section 10.
+   * - 26
+     - The first preamble mark ends about a quarter chip late at ss_cold
+       with 40 or 300 mV, a +20 mV detector offset or one mismatch sample.
+     - degrades margin
+     - Not yet fixed.
+     - Listed in signoff/pending (first_mark_late).
+   * - 27
+     - hysteresis_noise judged 3.08 mV against noise integrated only to the
+       -3 dB frequency.
+     - minor
+     - Noise is always integrated from 1 Hz to 10 MHz (noise_split, model
+       bench). A hysteresis of four times that noise cannot stand beside an
+       upward trip of at most 3.9 sigma, so the row is replaced by the
+       glitch count of noisy packets 2 dB above the sensitivity.
+     - ``make noisy-packets`` (records of runs, section 10).
+   * - 28
+     - The sensitivity budgets did not follow from the noise budgets: 9 mV
+       fast at tt needs less decision noise than the detector gives.
+     - blocks a row
+     - Sensitivity budgets of 10 mV fast and 6.5 mV sensitive at tt, and
+       an upward trip of at most 3.9 sigma.
+     - Rows model_sens_fast_tt, model_sens_fast, model_sens_sens_tt,
+       model_sens_sens, trip_sigma_fast and trip_sigma_sens (signoff run).
+   * - 29
+     - With the averager's capacitor referenced to bbn its current returns
+       through RL and scales the decision, and the capacitor starts at 0 V.
+     - degrades margin
+     - Not applicable. The decision stays single-ended and the averager's
+       capacitor stays its own Miller capacitor.
+     - stab in both ranges and the packet benches (signoff run).
+   * - 30
+     - A decision input on bbn falls to about 0.62 V in a strong mark at
+       ss_cold, under the averager's and slicer's input floor.
+     - blocks a row
+     - Not applicable to a single-ended decision. The averager and the
+       slicer were still checked down to VDD - 1.05 V at ss_cold: the
+       follower error is 0.02 mV fast and 0.20 mV sensitive, and the slicer
+       trip points hold (avg_dc, slicer_dc).
+     - avg_dc and slicer_dc print the figures at VDD - 1.05 V.
+   * - 31
+     - 100 noisy bits cannot tell 1e-3 from 3e-3, and an idle rate below
+       1/s needs seconds of transient.
+     - blocks a row
+     - The comparison is made at 2 to 10 % predicted BER over 200 bits or
+       more against a Poisson interval. The idle rate at a lowered trip is
+       not yet run.
+     - ``make noisy-packets`` (records of runs, section 10). The idle rate
+       is listed in signoff/pending (idle_rate).
+   * - 32
+     - A drawn ook_wake beside a deck that includes the schematic top would
+       define it twice, and no check sees common-centroid matching.
+     - blocks CI
+     - Not yet built: the remaining cells and the macro are not drawn.
+     - Listed in signoff/pending (the cells and the macro).
+   * - 33
+     - The tail gate filter as first proposed used long NMOS devices in
+       triode with their gates at VDD as its resistor; their resistance
+       varies 70 to 1 over the corners, so at ss_cold the tail reached only
+       54 to 69 % of its current by the preamble.
+     - blocks a row
+     - The filters use res_high_po resistors of 2 and 5 Mohm with MOS
+       capacitors, in the bias block, and no MOS resistor.
+     - bias_op prints the start-up time of the tail current (start_bb_us),
+       the packet benches at every corner (signoff run).
+   * - 34
+     - Through strings of hundreds of Mohm, ngspice's gmin leaks enough to
+       step the tail current at a RANGE change by several percent.
+     - degrades margin
+     - The largest filter resistor is 5 Mohm, so gmin leaks microvolts.
+     - bb_ac prints the rest level of bbp in each range (equal to four
+       digits, signoff run).
+   * - 35
+     - A 0.2 V drop on the tail's source resistor leaves the tail out of
+       saturation at ss_cold with the inputs at their floor.
+     - degrades margin
+     - 150 kohm, about 0.15 V. The gain with a 20 mV detector offset at
+       ss_cold stays at 13.3 against 14.2 (bb_ac).
+     - bb_ac at every corner (gain_offset, signoff run).
+   * - 36
+     - Cascoding only the outputs of the averager's mirrors leaves a ratio
+       error between the PMOS and NMOS mirrors of 0.8 to 2.7 points, 1.4 to
+       4.6 mV of offset.
+     - blocks a row
+     - Each diode and each copy is a self-cascode with the same stack
+       (design failures, note 33).
+     - Rows avg_rest_fast and avg_rest_sens (avg_dc, every corner, signoff
+       run).
+   * - 37
+     - Trip targets of 5.3 and 1.8 mV leave no room for a systematic offset
+       of 0.5 mV under the 3.9 sigma budget.
+     - blocks a row
+     - Trips lowered to 4.2 and 1.6 mV at tt, and the averager's offset
+       held under 0.3 mV.
+     - Rows trip_sigma_fast and trip_sigma_sens (model bench). The
+       sensitive row is missed at ff_hot and listed in signoff/pending
+       (design failures, note 36).
+   * - 38
+     - With a residual offset sigma of 1 to 3 mV, a large share of
+       mismatch samples rests above a sensitive-range trip of 1.8 mV, so
+       CHIP idles high.
+     - degrades margin
+     - Not yet fixed. It is taken with the idle channel under mismatch
+       (row 24).
+     - Listed in signoff/pending (idle_mismatch).

@@ -292,3 +292,164 @@ before EN instead, and prints thr at that moment (36 uV at VSS).
 ``make offset-ff-hot`` and ``make offset-packets`` both wrote
 build/records/offset_ff_hot, so each run emptied the other's results. The
 30-sample offset record now goes to build/records/offset_mc_ff_hot.
+
+29. Common-mode noise of the bias and the bb_amp tail at the decision
+---------------------------------------------------------------------
+
+The decision slices bbp alone, and the bias chain and the bb_amp tail reach
+bbp as common-mode current that the differential range banks do not
+filter. On the design of commit 974f8a6 they made up 27 % of the fast and
+46 % of the sensitive decision noise, the tail 11 % and 31 % (noise_split,
+tt, sq_det and bb_amp extracted, 1.65 and 0.99 mV rms). The largest single
+generators were the turnaround NMOS of the bias block and the tail diode.
+The tail gate line now comes filtered from the bias block (5 Mohm into
+about 20 pF), the PMOS gate line of the bias block is filtered as well
+(2 Mohm into about 20 pF), the reference mirror is sixteen times larger in
+area for its flicker noise, the tail carries 150 kohm of source
+degeneration, and each bb_amp output has about 1 pF to VSS, which puts a
+common-mode pole near the differential one. The bias and tail share fell
+to 2 % fast and 7 % sensitive (noise_split, tt, extracted).
+
+30. Bias noise through the detector bias
+----------------------------------------
+
+With the tail gate line filtered and the rest unchanged, 8 % of the
+fast-range noise and 3 % of the sensitive-range noise still came from the
+bias block (noise_split, tt, schematic). A 1 uF test capacitor on each bias
+output in turn showed that it entered through IDET: the replica takes the
+detector bias directly and M1a and M1b through Rb and Cc, so the noise of
+IDET between about 50 kHz and the detector's output pole reaches dp - dn
+differentially. The filter on the PMOS gate line of the bias block removes
+it, and the flicker noise of the turnaround NMOS, which the filter's pole
+leaves in the sensitive band, was cut by the larger reference mirror.
+
+31. Fast-range noise at ss_cold over its budget
+-----------------------------------------------
+
+With the common mode removed the fast-range decision noise was 1.50 mV at
+ss_cold on the schematic, over the 1.40 mV budget, because the detector
+alone gives about 1.3 mV there. The fast-range bandwidth was lowered from
+49 to 43 kHz at tt on the schematic (fast capacitors and the common-mode
+capacitors together), the sensitive bank grew from 26 to 28 um units, and
+extraction lowers both a little more. The fast-range noise is now 1.36 mV
+at ss_cold and bw_fast 33.6 kHz there (noise_split and bb_ac, extracted).
+
+32. Tail left running after EN fell
+-----------------------------------
+
+The filtered tail gate line kept about 19 nA in each tail unit 0.3 ms
+after EN fell, because the line can only discharge through the 5 Mohm
+filter into a diode that is turning off (bias_op, tt). An NMOS switch on
+ONB now empties the line, and every bias output is under 3 pA with EN low.
+bias_op also moved its windows to 0.8 ms and 1.8 ms after EN, because the
+filtered lines take a few hundred microseconds to settle.
+
+33. Averager offset in the sensitive range
+------------------------------------------
+
+thr rested 3.0 to 3.6 mV above bbp in the sensitive range, because the
+fold mirror's diode level drops by about nUT ln 10 there while the output
+stage needs the same level at X, and the first stage's gain at X was only
+about 27 (avg_dc). Cascoding only the mirror outputs would have left a
+ratio error between the two mirrors of 1.4 to 4.6 mV (design review, row 36).
+Every diode and copy of the three signal mirrors is now a self-cascode
+with the same stack on both sides, and the offset is 0.19 to 0.26 mV
+sensitive and about 0.01 mV fast at every corner (avg_dc). Large upper
+units first made thr overshoot 11 to 53 mV below bbp after EN, because
+their gate load delayed the fold's recovery from off; smaller upper units
+and a keep-alive current of IAVG/40 on each diode removed it.
+
+34. Averager step at a RANGE change
+-----------------------------------
+
+With bbp held, switching IAVG from 100 nA to 10 nA moves thr up by 14 to
+20 mV within 50 us, and back by about 28 mV at the reverse change, which
+settles to 0.5 mV in 3.4 to 3.8 ms (a short deck under avg_ota's own
+checks, tt, ss_cold and ff_hot, before and after note 33). The charge that
+the fold node gives up as it moves causes it. Sizing could not balance it.
+It is not fixed here, and the datasheet no longer claims that a RANGE
+change needs no settling.
+
+35. Slicer kick and a lingering inverter
+----------------------------------------
+
+In the first cut of the new slicer the output edges kicked the inputs by
+up to 6 mV through the source nodes of the pair, and the first inverter sat
+at mid-rail while the drive node crossed slowly, which raised the crowbar
+current in the slicer and in the and2 input of ook_ctrl. A 0.8 pF
+capacitor on the tail node holds the pair's common mode, and a latch
+device adds ISL/4 of pull-up while OUT is low. The kick is now at most
+0.3 mV with 2 pF on INP (slicer_dc). slicer_dc also resolves the output
+edges with trtol=1, because at the default tolerance they fell between
+time points and the crowbar peak read 0.33 uA where 1.5 uA was resolved.
+
+36. Upward trip over the decision noise in the sensitive range
+--------------------------------------------------------------
+
+The trip points are fractions of ISL times a resistor, which follow the
+resistor corner, while the decision noise falls 11 % at ff_hot in the
+sensitive range. Three attempts were recorded. With 28 kohm source
+resistors the sensitive upward trip at ff_hot was 1.75 mV (slicer_dc)
+against 0.42 mV of noise (noise_split), about 4.8 sigma with the averager
+offset. With 23.5 kohm the model bench gave 3.9 sigma at tt and 4.3 sigma at
+ff_hot. With 23.5 kohm and ISL at 0.1 uA in the sensitive range it gave
+3.2 and 3.6 sigma, but the seeded idle bench then showed one CHIP pulse in
+the sensitive window at tt and at ss_cold, where the noise reached 1.5 mV
+above zero (3.7 sigma), and the idle rows must stay met. The design keeps
+0.125 uA with 23 kohm, and the sensitive row stays missed at ff_hot. It is
+listed in signoff/pending with its best figure.
+
+37. Planted IDET width fault lost its margin
+--------------------------------------------
+
+The IDET mirror width fault was caught by model_gain by 0.3 dB at one
+corner. A narrower IDET copy does not scale its current with width (w=0.5
+gave 0.70 of the current and w=1 gave 0.80, bias_op, tt), and a wider one
+raises the detector gain until the detector runs out of headroom at ss_cold
+(w=8 gave a better sensitivity at ff_hot and no figure at ss_cold, model
+bench). The circuit fault that moves a model figure is now the fast-range
+ISL unit at four times its width, which moves the upward trip point from
+4.4 to 7.9 mV at ss_cold, the corner with the most margin.
+
+38. Seeds of the noisy benches
+------------------------------
+
+ngspice re-seeds trrandom from the header's seed option at every reset and
+ignores rndseed, so a deck cannot choose its own seed. The noisy packet
+benches carry eight trrandom sources and give only the chosen one a
+nonzero amplitude, so each seed draws its own samples and the pairs of
+gaussian draws stay aligned from one pass to the next.
+
+39. Sensitive noisy packet before thr settled
+---------------------------------------------
+
+With the preamble 1.5 ms after EN, as in packet_sens, thr - bbp had not
+settled in the noisy sensitive packet and the first preamble mark was
+missed at 9.5 mV, so all 50 bits counted as errors although every data bit
+was read. The model starts each packet settled, so the comparison packet
+now starts its preamble 9.5 ms after EN.
+
+40. Model optimistic against noisy transistors
+----------------------------------------------
+
+Seeded noisy fast packets at tt made about twice the bit errors that the
+model predicted: 44 errors in 200 bits at 7.3 mV against 16.4 expected
+(amplitudes chosen for 8 % and 3 % model BER, noisy packet bench). The
+decision waveform of that run, bbp - thr, was set against the model's
+waveform for the same bits. It matched the model's noise-free waveform
+within 5 % in gain and its noise within 7 % in rms, but passing it through
+an ideal hysteresis already gave 34 errors, and all of them were marks that
+follow a space. Two things the model left out were found. The averager's
+closed loop has higher poles that delay thr by about 18 us near the chip
+rate (thr/bbp lags a single pole by 78 degrees at 12 kHz, in the model
+bench's own AC data), so the model's thr followed the data too early. And
+the slicer answers near its trip point in a few microseconds (3.1 us at
+1 mV past the up trip, 1.8 us at 4 mV, fast range, model bench), which the
+model took as instantaneous. The model now takes the averager as three real
+poles fitted to its measured thr/bbp in magnitude and phase, and the slicer
+as a single pole fitted to two step responses ahead of an ideal
+hysteresis. At the same amplitude its prediction rose by about a quarter,
+but the transistors still make about twice its errors (records of runs,
+section 10), and the transistor decision reaches a mark that follows a
+space about 0.5 mV lower than the model 3 to 6 us into the chip, for a
+cause not found yet. This stays listed in signoff/pending.

@@ -2,11 +2,13 @@ Records of long runs
 ====================
 
 These runs are too long or too many for CI and are make targets, each a
-``signoff sim`` run whose output goes under build/records/. All were run on
-2026-12-25 on the design of this commit, with sq_det and bb_amp extracted
-(``make gds`` first) and the averager, slicer, bias and logic as schematic.
-They are run again whenever the circuit moves. A packet counts as decoded
-when the decoder reports no bit error and a high first preamble chip.
+``signoff sim`` run whose output goes under build/records/, with sq_det and
+bb_amp extracted (``make gds`` first) and the averager, slicer, bias and
+logic as schematic. Sections 1 to 8 were run on 2026-12-25 on the design of
+commit 974f8a6, before the decision path was revised, and have not been run
+again on the present circuits. Sections 9 and 10 were run on 2026-12-25 on
+the present circuits. A packet counts as decoded when the decoder reports no
+bit error and a high first preamble chip.
 
 1. Sequences on the whole channel
 ---------------------------------
@@ -261,79 +263,86 @@ high resistors and capacitors at ff (3.67 kHz against the 3 kHz floor).
 once with sq_det and bb_amp extracted and once with every block as
 schematic (``--schematic``), and then ookwake.model_records on the
 parameters of each run. Each point is 500 packets of 200 data bits
-(10^5 bits) with the noise of the .noise density at the slicer input,
-seed 1. Sensitivity is the IF amplitude (differential peak) at a bit-error
-rate of 10^-3, interpolated between points. The next table gives the
-bit-error rate with the cells extracted.
+(10^5 bits) with the noise of the .noise density at the decision, seed 1.
+The model takes the averager as three poles fitted to its measured
+thr/bbp and the slicer as a single pole fitted to two step responses.
+These records were run on 2026-12-25 on the present circuits. The
+next table gives the bit-error rate with the cells extracted, at the
+amplitudes in mV of the fast range (first group of columns) or of the
+sensitive range (second group).
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
      - Range
-     - 8 mV
-     - 9 mV
-     - 10 mV
-     - 11 mV
-     - 12 mV
-     - 14 mV
-     - 16 mV
+     - 7 / 4 mV
+     - 8 / 5 mV
+     - 9 / 6 mV
+     - 10 / 7 mV
+     - 11 / 8 mV
+     - 12 / 9 mV
+     - 14 / 10 mV
    * - tt
      - fast
-     - 0.39
-     - 0.107
-     - 1.5e-2
-     - 6.4e-4
-     - 2e-5
+     - 0.19
+     - 4.5e-2
+     - 3.7e-3
+     - 9.0e-5
+     - 0
      - 0
      - 0
    * - tt
      - sensitive
-     - 0.71
-     - 0.156
-     - 1.0e-2
-     - 1.1e-4
+     - 0.37
+     - 2.7e-2
+     - 3.0e-4
+     - 0
      - 0
      - 0
      - 0
    * - ss_cold
      - fast
-     - 0.105
-     - 1.4e-2
-     - 5.4e-4
-     - 1e-5
+     - 5.7e-2
+     - 3.9e-3
+     - 4.0e-5
+     - 0
      - 0
      - 0
      - 0
    * - ss_cold
      - sensitive
-     - 9.2e-2
-     - 3.6e-3
-     - 2e-5
+     - 0.12
+     - 3.5e-3
+     - 0
      - 0
      - 0
      - 0
      - 0
    * - ff_hot
      - fast
-     - 1
-     - 0.71
-     - 0.36
-     - 0.114
+     - 0.62
+     - 0.25
+     - 8.9e-2
      - 2.0e-2
-     - 3e-5
+     - 1.6e-3
+     - 7.0e-5
      - 0
    * - ff_hot
      - sensitive
      - 1
-     - 1
-     - 0.79
-     - 0.39
-     - 0.116
-     - 3.6e-4
+     - 0.31
+     - 2.8e-2
+     - 4.8e-4
+     - 0
+     - 0
      - 0
 
-The sensitivities that follow from these records are given below, in mV.
+The sensitivity at a bit-error rate of 10^-3, interpolated between the
+points of these records, is given below in mV. The figures that the
+datasheet and the README quote are the model bench's own (sens_fast_mv
+and sens_sens_mv, 2 x 10^4 bits a point), printed in each model run of
+the same target; the records differ from them by up to 0.3 mV.
 
 .. list-table::
    :header-rows: 1
@@ -344,38 +353,160 @@ The sensitivities that follow from these records are given below, in mV.
      - Sensitive, extracted
      - Sensitive, schematic
    * - tt
-     - 10.85
-     - 10.81
-     - 10.50
-     - 10.41
+     - 9.34
+     - 9.22
+     - 5.71
+     - 5.57
    * - ss_cold
-     - 9.80
-     - 9.61
-     - 9.24
-     - 9.19
+     - 8.28
+     - 8.18
+     - 5.18
+     - 5.13
    * - ff_hot
-     - 12.89
-     - 12.97
-     - 13.62
-     - 13.83
+     - 11.15
+     - 11.00
+     - 6.81
+     - 6.70
 
 The sensitive-range packet at 20 mV had no error in 10^6 data bits at
-every corner, in both views. Extraction moves the sensitivity by less than
-0.2 mV, because it lowers the bandwidth and the noise together. The
-sensitive range is no more sensitive than the fast range, although its
-noise is about 1.0 mV rms against 1.5 to 1.8 mV, because the averager
-leaves thr 3.0 to 3.6 mV above bbp in that range and the slicer's idle
-offset adds 3.8 to 4.4 mV to the upward trip point.
+every corner, in both views.
 
-The model and the transistors agree on conversion gain within 0.19 dB at
-every corner (model_gain). At 20 mV the model's step at bbp is 75.2, 103.4
-and 46.9 mV against 73.9, 101.2 and 46.2 mV from the transistors, the
-model being 1 to 2 % high because it uses the small-signal gain of bb_amp.
-Both decode every 20 mV packet. At 10 mV the transistor packets decode at
-every corner, while the model gives a bit-error rate of 1.5e-2 at tt and
-0.36 at ff_hot. The difference is noise: ngspice devices are silent in
-transient, so the transistor packets carry none, and the model adds the
-.noise density. At ff_hot the model also puts the 10 mV case on the edge
-without noise, since half its step at bbp (5.9 mV) lies below the upward
-trip point plus the averager offset (6.1 mV), while the transistor packet
-decodes with two stray pulses.
+9. Decision noise by block
+--------------------------
+
+``make noise-split`` runs the noise_split bench at each corner: .noise of
+v(bbp, thr) from 1 Hz to 10 MHz with no carrier, each generator's
+integrated noise grouped by block. The bb_amp tail is found by connection
+(the transistors on NTAIL and the resistors in series with them), so it
+splits off the extracted bb_amp as well. The same bench was run on the
+design of commit 974f8a6 before the change, where the tail was part of
+bb_amp and had no NTAIL line, so there the tail is counted with bb_amp.
+The table gives the rms noise and the shares of the noise power in percent.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Design
+     - Corner
+     - Range
+     - rms (uV)
+     - sq_det
+     - bias
+     - bb_amp with tail
+     - bb_amp tail
+     - avg_ota
+   * - 974f8a6
+     - tt
+     - fast
+     - 1652
+     - 61.9
+     - 26.7
+     - 10.7
+     - in bb_amp
+     - 0.7
+   * - 974f8a6
+     - tt
+     - sensitive
+     - 989
+     - 22.0
+     - 45.9
+     - 30.5
+     - in bb_amp
+     - 1.6
+   * - 974f8a6
+     - ss_cold
+     - fast
+     - 1789
+     - 62.4
+     - 28.0
+     - 9.1
+     - in bb_amp
+     - 0.5
+   * - 974f8a6
+     - ss_cold
+     - sensitive
+     - 1032
+     - 23.5
+     - 47.2
+     - 28.0
+     - in bb_amp
+     - 1.3
+   * - 974f8a6
+     - ff_hot
+     - fast
+     - 1456
+     - 59.1
+     - 26.1
+     - 13.6
+     - in bb_amp
+     - 1.1
+   * - 974f8a6
+     - ff_hot
+     - sensitive
+     - 927
+     - 18.8
+     - 44.9
+     - 34.1
+     - in bb_amp
+     - 2.3
+   * - present
+     - tt
+     - fast
+     - 1244
+     - 96.3
+     - 1.6
+     - 0.9
+     - 0.09
+     - 1.1
+   * - present
+     - tt
+     - sensitive
+     - 467
+     - 83.2
+     - 6.6
+     - 3.0
+     - 0.69
+     - 7.2
+   * - present
+     - ss_cold
+     - fast
+     - 1366
+     - 96.6
+     - 1.9
+     - 0.6
+     - 0.06
+     - 0.8
+   * - present
+     - ss_cold
+     - sensitive
+     - 503
+     - 85.9
+     - 6.5
+     - 2.2
+     - 0.49
+     - 5.3
+   * - present
+     - ff_hot
+     - fast
+     - 1068
+     - 95.3
+     - 1.4
+     - 1.4
+     - 0.16
+     - 1.9
+   * - present
+     - ff_hot
+     - sensitive
+     - 416
+     - 77.0
+     - 7.3
+     - 4.5
+     - 1.12
+     - 11.1
+
+The slicer and the IF source resistors stay under 0.1 % everywhere. The
+detector now sets the decision noise in both ranges, and the bias block and
+the tail together take 1.5 to 2 % of the fast-range noise and 7 to 8.4 %
+of the sensitive-range noise, under the 10 % budget. The averager's share
+grew in the sensitive range with its self-cascoded mirrors.
+

@@ -101,9 +101,13 @@ def taylor_coefficients(vgs, vds, current, centre=None, order=(4, 2)):
 class Range:
     """Baseband, averager, slicer and noise of one range.
 
-    The baseband is two real poles fitted to the response at bbp. The trip
-    points are of bbp - thr, and the noise density is the equivalent white
-    density at bbp in the passband (V/sqrt(Hz)).
+    The baseband is two real poles fitted to the response at bbp. The
+    averager is its single time constant, or, where they are known, the real
+    poles fitted to its measured response thr/bbp, whose higher poles delay
+    thr by about a chip in the fast range. The slicer answers a step near its
+    trip point like a single pole of slicer_tau ahead of an ideal hysteresis.
+    The trip points are of bbp - thr, and the noise density is the
+    equivalent white density at bbp in the passband (V/sqrt(Hz)).
     """
 
     bb_amp_gain:      float
@@ -113,6 +117,8 @@ class Range:
     trip_up:          float
     trip_down:        float
     noise_density:    float
+    averager_poles_hz: tuple = ()
+    slicer_tau:       float = 0.0
 
     @property
     def hysteresis(self):
@@ -134,10 +140,19 @@ class Range:
         """Baseband -3 dB frequency of the two poles."""
         return brentq(lambda f: abs(self.baseband(f)) ** 2 - 0.5, 1e-3 * min(self.poles_hz), max(self.poles_hz))
 
+    def averager(self, frequency):
+        """Transfer thr/bbp of the averager."""
+        s = 2j * np.pi * np.asarray(frequency, dtype=float)
+        if not self.averager_poles_hz:
+            return 1 / (1 + s * self.averager_tau)
+        response = np.ones_like(s)
+        for pole in self.averager_poles_hz:
+            response = response / (1 + s / (2 * np.pi * pole))
+        return response
+
     def noise_shape(self, frequency):
         """Transfer from a white source at dp - dn to bbp - thr, unity in band."""
-        s = 2j * np.pi * np.asarray(frequency, dtype=float)
-        return self.baseband(frequency) * (s * self.averager_tau) / (1 + s * self.averager_tau)
+        return self.baseband(frequency) * (1 - self.averager(frequency))
 
 
 @dataclass(frozen=True)
@@ -183,7 +198,8 @@ class Channel:
         with open(path) as handle:
             values = json.load(handle)
         try:
-            ranges = {name: Range(**{**this, "poles_hz": tuple(this["poles_hz"])})
+            ranges = {name: Range(**{**this, "poles_hz": tuple(this["poles_hz"]),
+                                     "averager_poles_hz": tuple(this.get("averager_poles_hz", ()))})
                       for name, this in values.pop("ranges").items()}
             return cls(side=Taylor(**values.pop("side")), ranges=ranges, **values)
         except (KeyError, TypeError) as error:
@@ -208,6 +224,60 @@ def fit_poles(frequency, response, f3db_hz):
     if not fit.success:
         raise ValueError(f"the pole fit did not converge: {fit.message}")
     return tuple(sorted(float(pole) for pole in np.exp(fit.x)))
+
+
+def fit_averager(frequency, response, top_hz, count=3):
+    """Real poles whose product matches the complex response thr/bbp up to top_hz.
+
+    The fit holds magnitude and phase, so the delay that the averager's
+    higher poles add at the chip rate is kept.
+    """
+    frequency = np.asarray(frequency, dtype=float)
+    response = np.asarray(response, dtype=complex)
+    if frequency.shape != response.shape or frequency.ndim != 1:
+        raise ValueError("the averager response needs matching frequency and response columns")
+    if not (np.all(np.isfinite(frequency)) and np.all(np.isfinite(response))):
+        raise ValueError("the averager response holds a NaN or an infinite value")
+    if np.any(np.diff(frequency) <= 0):
+        raise ValueError("the averager frequency axis is not increasing")
+    used = frequency <= top_hz
+    if used.sum() < 2 * count + 2:
+        raise ValueError(f"too few points below {top_hz:g} Hz to fit {count} averager poles")
+    level = response[used] / abs(response[0])
+    s = 2j * np.pi * frequency[used]
+
+    def residual(logs):
+        model = np.ones_like(s)
+        for pole in np.exp(logs):
+            model = model / (1 + s / (2 * np.pi * pole))
+        error = model - level
+        return np.concatenate([error.real, error.imag])
+
+    corner = frequency[used][np.argmin(np.abs(np.abs(level) - np.sqrt(0.5)))]
+    fit = least_squares(residual, np.log(corner * np.geomspace(1, 10, count)), xtol=1e-12, ftol=1e-12, gtol=1e-12)
+    if not fit.success:
+        raise ValueError(f"the averager fit did not converge: {fit.message}")
+    return tuple(sorted(float(pole) for pole in np.exp(fit.x)))
+
+
+def slicer_time_constant(delays, spans, overdrives):
+    """Time constant of a single pole ahead of the trip, from step responses.
+
+    A step of `span` that ends `overdrive` past the trip point crosses it
+    after t0 + tau ln(span / overdrive). Two steps give tau and t0.
+    """
+    delays, spans, overdrives = (np.asarray(values, dtype=float) for values in (delays, spans, overdrives))
+    if not (delays.shape == spans.shape == overdrives.shape == (2,)):
+        raise ValueError("the slicer time constant needs two steps")
+    if not (np.all(np.isfinite(delays)) and np.all(spans > overdrives) and np.all(overdrives > 0)):
+        raise ValueError("each step must end past the trip point and start below it, with a finite delay")
+    logs = np.log(spans / overdrives)
+    if logs[0] == logs[1]:
+        raise ValueError("the two steps have the same span over overdrive")
+    tau = (delays[0] - delays[1]) / (logs[0] - logs[1])
+    if not tau > 0:
+        raise ValueError(f"the slicer steps give no positive time constant ({tau:g} s)")
+    return float(tau), float(delays[0] - tau * logs[0])
 
 
 def equivalent_density(frequency, density, shape):
@@ -298,11 +368,20 @@ class PacketRun:
         return np.repeat(levels, self.samples_per_chip, axis=1)
 
     def _respond(self, envelope, step_volts, noise):
+        this = self.this
         bbp = step_volts * self._baseband(envelope)
         if noise is not None:
             bbp = bbp + noise
-        thr = _low_pass(bbp, 1 / (2 * np.pi * self.this.averager_tau), self.step) + self.this.averager_offset
-        return _hysteresis(bbp - thr, self.this.trip_up, self.this.trip_down)
+        if this.averager_poles_hz:
+            thr = bbp
+            for pole in this.averager_poles_hz:
+                thr = _low_pass(thr, pole, self.step)
+        else:
+            thr = _low_pass(bbp, 1 / (2 * np.pi * this.averager_tau), self.step)
+        decision = bbp - thr - this.averager_offset
+        if this.slicer_tau > 0:
+            decision = _low_pass(decision, 1 / (2 * np.pi * this.slicer_tau), self.step)
+        return _hysteresis(decision, this.trip_up, this.trip_down)
 
     def _noise(self, shape, generator):
         """White source at dp - dn through both poles, scaled to the density at bbp."""

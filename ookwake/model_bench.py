@@ -25,6 +25,10 @@ GATE_STEP = 0.005
 DRAIN_HALF_SPAN = 0.04
 DRAIN_STEP = 0.02
 SENSITIVITY_TARGET = 1e-3
+# the averager's poles are fitted up to this multiple of its -3 dB frequency
+AVERAGER_FIT_SPAN = 30
+# overdrives of the slicer's step responses, as in model_slicer.sp
+SLICER_OVERDRIVES_MV = (1, 4)
 NGSPICE_TIMEOUT = 900
 
 
@@ -209,12 +213,14 @@ def measure(root, folder, header, netlist, printed):
         detector_out = dp - dn
         gain = (bbp - bbn) / detector_out
         f3db = corner_frequency(frequency, bbp)
+        averager_corner = corner_frequency(frequency, thr / bbp)
         baseband[tag] = {
             "load": float(detector_out[0].real),
             "bb_amp_gain": float(-gain[0].real),
             "poles_hz": model.fit_poles(frequency, bbp, f3db),
             "f3db_hz": f3db,
-            "averager_tau": 1 / (2 * np.pi * corner_frequency(frequency, thr / bbp)),
+            "averager_tau": 1 / (2 * np.pi * averager_corner),
+            "averager_poles_hz": model.fit_averager(frequency, thr / bbp, AVERAGER_FIT_SPAN * averager_corner),
             "averager_offset": op[tag]["thr"] - op[tag]["bbp"],
         }
         spectrum = read_table(folder / f"noise_{flag}", 0)
@@ -253,6 +259,11 @@ def measure(root, folder, header, netlist, printed):
     figures = simulate("model_slicer", fill(templates / "model_slicer.sp", {**paths, "rest": f"{rest:.6f}"}), folder)
     trips = {tag: need(figures, [f"trip_up_mv_{flag}", f"trip_down_mv_{flag}"], "model_slicer")
              for tag, flag in (("fast", 1), ("sens", 0))}
+    slicer = {}
+    for tag, flag in (("fast", 1), ("sens", 0)):
+        delays = need(figures, [f"step_delay_{over}_us_{flag}" for over in SLICER_OVERDRIVES_MV], "model_slicer")
+        spans = need(figures, [f"step_span_{over}_mv_{flag}" for over in SLICER_OVERDRIVES_MV], "model_slicer")
+        slicer[tag] = model.slicer_time_constant(np.array(delays) * 1e-6, spans, SLICER_OVERDRIVES_MV)
 
     # transistor conversion gain at 20 mV
     figures = simulate("model_tran", fill(templates / "model_tran.sp", {**paths, "amplitude": IF_AMPLITUDE}), folder)
@@ -265,12 +276,13 @@ def measure(root, folder, header, netlist, printed):
         this = baseband[tag]
         up, down = (value * 1e-3 for value in trips[tag])
         shape = model.Range(this["bb_amp_gain"], this["poles_hz"], this["averager_tau"],
-                            this["averager_offset"], up, down, 1.0)
+                            this["averager_offset"], up, down, 1.0, this["averager_poles_hz"], slicer[tag][0])
         frequency, density = this["noise"][:, 0], this["noise"][:, 1]
         white, rms = model.equivalent_density(frequency, density, shape.noise_shape(frequency))
         this["noise_rms"] = rms
         ranges[tag] = model.Range(this["bb_amp_gain"], this["poles_hz"], this["averager_tau"],
-                                  this["averager_offset"], up, down, white)
+                                  this["averager_offset"], up, down, white, this["averager_poles_hz"],
+                                  slicer[tag][0])
     channel = model.Channel(side, baseband["fast"]["load"], drain_gain, coupling, ranges)
 
     # ---------------------------------------------------------------- figures
@@ -297,6 +309,10 @@ def measure(root, folder, header, netlist, printed):
         printed[f"f3db_{tag}_khz"] = baseband[tag]["f3db_hz"] * 1e-3
         printed[f"f3db_model_{tag}_khz"] = this.f3db_hz * 1e-3
         printed[f"tau_{tag}_us"] = this.averager_tau * 1e6
+        for index, pole in enumerate(this.averager_poles_hz, 1):
+            printed[f"avg_pole{index}_{tag}_khz"] = pole * 1e-3
+        printed[f"slicer_tau_{tag}_us"] = this.slicer_tau * 1e6
+        printed[f"slicer_delay0_{tag}_us"] = slicer[tag][1] * 1e6
         printed[f"avg_offset_{tag}_mv"] = this.averager_offset * 1e3
         printed[f"trip_up_{tag}_mv"] = this.trip_up * 1e3
         printed[f"trip_down_{tag}_mv"] = this.trip_down * 1e3

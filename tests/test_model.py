@@ -167,9 +167,60 @@ def test_garbled_noise_spectrum_fails():
         model.equivalent_density(frequency[::-1], np.ones(11), np.ones(11))
 
 
+def test_averager_fit_recovers_three_poles_and_their_phase():
+    frequency = np.logspace(0, 6, 121)
+    this = model.Range(1.0, (5e3, 1.8e5), 1e-3, 0, 0, 0, 0, (1.8e3, 9e3, 2.5e4))
+    poles = model.fit_averager(frequency, this.averager(frequency), 5e4)
+    assert poles == pytest.approx((1.8e3, 9e3, 2.5e4), rel=1e-2)
+    # the single time constant leaves the higher poles out
+    single = model.Range(1.0, (5e3, 1.8e5), 1 / (2 * np.pi * 1.8e3), 0, 0, 0, 0)
+    assert np.angle(this.averager(1.2e4)) < np.angle(single.averager(1.2e4)) - 0.9
+
+
+def test_garbled_averager_response_fails():
+    frequency = np.logspace(0, 6, 121)
+    response = 1 / (1 + 1j * frequency / 1e3)
+    with pytest.raises(ValueError, match="NaN"):
+        model.fit_averager(frequency, np.where(frequency > 1e3, np.nan, response), 5e4)
+    with pytest.raises(ValueError, match="too few points"):
+        model.fit_averager(frequency, response, 1.5)
+    with pytest.raises(ValueError, match="not increasing"):
+        model.fit_averager(frequency[::-1], response, 5e4)
+
+
+def test_noise_shape_uses_the_fitted_averager():
+    frequency = np.array([1.0, 1e3, 1e4])
+    this = model.Range(1.0, (1e9, 1e10), 1e-3, 0, 0, 0, 0, (2e3,))
+    assert this.noise_shape(frequency) == pytest.approx(1 - 1 / (1 + 1j * frequency / 2e3), rel=1e-4)
+
+
 # ----------------------------------------------------------------------------
 # slicer and packets
 # ----------------------------------------------------------------------------
+
+def test_slicer_time_constant_from_two_steps():
+    tau, delay = 2e-6, 0.5e-6
+    spans, overdrives = np.array([10.0, 13.0]), np.array([1.0, 4.0])
+    delays = delay + tau * np.log(spans / overdrives)
+    assert model.slicer_time_constant(delays, spans, overdrives) == pytest.approx((tau, delay), rel=1e-9)
+    # swapped delays would mean a faster answer to a smaller overdrive
+    with pytest.raises(ValueError, match="no positive"):
+        model.slicer_time_constant(delays[::-1], spans, overdrives)
+    with pytest.raises(ValueError, match="past the trip"):
+        model.slicer_time_constant(delays, [10.0, 3.0], overdrives)
+    with pytest.raises(ValueError, match="two steps"):
+        model.slicer_time_constant(delays[:1], spans[:1], overdrives[:1])
+
+
+def test_slicer_pole_delays_the_switching_by_its_law():
+    step = 0.1e-6
+    tau = 2e-6
+    this = model.Range(1.0, (1e9, 1e10), 1.0, 0, 3e-3, -3e-3, 0, (), tau)
+    difference = np.concatenate([np.full(100, -7e-3), np.full(400, 4e-3)])[None, :]
+    filtered = model._low_pass(difference, 1 / (2 * np.pi * tau), step)
+    output = model._hysteresis(filtered, this.trip_up, this.trip_down)[0]
+    crossing = (np.argmax(output > 0.5) - 100) * step
+    assert crossing == pytest.approx(tau * np.log(11 / 1), abs=2 * step)
 
 def test_hysteresis_holds_between_trip_points():
     difference = np.array([[0.0, 2.0, 4.0, 2.0, -1.0, -3.0, -1.0, 2.0, 4.0]])

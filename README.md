@@ -13,7 +13,7 @@ subcircuit at transistor level; the control logic is sky130_fd_sc_hd cells.
  IFN --|Cc|--+    M1a, M1b, replica,    MIM bank   |      |  slicer   |--> sout --> ook_ctrl --> CHIP
                   cascodes, RL, Cf      by range   +--> avg_ota --> thr --| -  (hyst.) |
                                                                     +-----------+
- IBIAS --> bias --> IDET, IBB, IAVG, ISL, VCAS          EN, RANGE --> ook_ctrl --> ON, FAST and complements
+ IBIAS --> bias --> IDET, NTAIL, IAVG, ISL, VCAS        EN, RANGE --> ook_ctrl --> ON, FAST and complements
 ```
 
 ## Results
@@ -56,28 +56,44 @@ switch swapped in bb_amp, the IDET mirror at four times its width, a
 replica drain bus cut in the sq_det layout, and CHIP gated by RANGE in the
 logic).
 
-The model predicts a sensitivity (IF amplitude at a bit-error rate of
-10^-3) of 10.9 mV in the fast range and 10.5 mV in the sensitive range at
-tt, and 9.2 to 13.6 mV over the three corners, with sq_det and bb_amp
-extracted (``make model-records``, doc/records.rst).
+The decision slices bbp against its running mean, and the common mode of
+bb_amp is kept off bbp at its source: the bias block filters the gate lines
+of the bb_amp tail and of its own PMOS copies, the tail is degenerated, and
+each bb_amp output has about 1 pF to VSS. The decision noise is 1.24 mV
+fast and 0.467 mV sensitive at tt, 98 % and 92 % of it from the detector
+and the rest of the channel (``make noise-split``, extracted; it was 1.65
+and 0.99 mV, with 38 % and 76 % from the bias chain and the tail, on the
+design of commit 974f8a6). The slicer's trip points are fractions of ISL
+times matched resistors and scale with the range.
+
+The model bench gives a sensitivity (IF amplitude at a bit-error rate of
+10^-3, sens_fast_mv and sens_sens_mv) of 9.23 mV in the fast range and
+5.63 mV in the sensitive range at tt, and 8.35 to 10.97 mV and 5.10 to
+6.89 mV over the three corners, with sq_det and bb_amp extracted (``make
+model-records``, run on 2026-12-25). The model takes the averager's
+measured poles and the slicer's step response, but seeded noisy transistor
+packets still make about twice the errors it predicts (records of runs,
+section 10), so these figures are optimistic by about 0.3 dB.
 
 ## Open items
 
-The following are not met and stand in signoff/pending with their reasons
-and best figures. None is a locked row.
+The following are not met or not built and stand in signoff/pending with
+their reasons and best figures. None is a locked row.
 
 | Item | Best figure | Reason |
 |---|---|---|
-| hysteresis_noise | 3.08 mV, 2.3 times the fast-range noise at ss_cold | the idle offset and the 10 mV stretch packet bound the upward trip point at ff_hot; three recorded attempts, best 6.20 mV at the cost of the 10 mV packet |
-| fast_10mv_glitches (stretch) | 2 stray pulses at ff_hot, no bit error | the upward trip point at ff_hot sits at half the 10 mV step |
-| first_mark_late | no bit error, 1 late edge | strong or offset fast packets at ss_cold end the first preamble mark about a quarter chip late; one recorded attempt (a wider fast range) cleared 40 mV but not 300 mV |
+| trip_sigma_sens | 4.24 sigma at ff_hot (3.9 allowed) | the trip points follow the resistor corner while the sensitive-range noise falls 11 % at ff_hot; three recorded attempts, and the one that met it made the seeded idle bench show a CHIP pulse |
+| model_noisy | 32 transistor errors against 16 expected (7.7 mV, fast, tt) | the model, mended twice, is still optimistic against noisy transistors; the transistors lose more marks that follow a space |
+| noisy_glitches | not run | replaces hysteresis_noise: glitches of noisy fast packets 2 dB above the sensitivity |
+| first_mark_late | no bit error, 1 late edge (974f8a6) | not re-run on the present decision path |
+| idle_mismatch, idle_rate, macro | not built | the idle channel under mismatch, the idle chip rate at a lowered trip, and the remaining cells and the macro |
 
 ## Layout
 
 sq_det and bb_amp are drawn by one gdstk script, layout/draw.py, from unit
 devices that the PDK's own Magic generator writes (``make gds``, into
 build/gds/). sq_det measures 266 x 218 um (57,948 um2) and bb_amp
-123.5 x 199.0 um (24,570 um2), from the drawn GDS. Each has a configuration
+127.7 x 213.3 um (27,240 um2), from the drawn GDS. Each has a configuration
 of kind analog, signoff/sq_det.toml and signoff/bb_amp.toml, and the channel
 configuration simulates both cells from their extracted layouts. No GDS or
 extraction output is committed.
@@ -121,7 +137,10 @@ one line on stderr and exit code 2:
 
 Records of long runs (doc/records.rst), each a make target: ``sequences``,
 ``idle-mismatch``, ``crossings``, ``offset-packets``, ``strong-packets``,
-``offset-ff-hot``, ``noise-fast`` and ``sens-direct``.
+``offset-ff-hot``, ``noise-fast``, ``sens-direct``, ``noise-split`` (the
+decision noise by block at every corner) and ``noisy-packets`` (seeded
+noisy packets against the model at two amplitudes a corner, about 40
+minutes on 8 cores with ``make -j7``).
 
 The tests, which run pytest and then `signoff run` whole on every
 configuration in signoff/ (CI runs this through .ci/run):
