@@ -113,8 +113,8 @@ commit, before the decision path was revised, and not again since.
      -
      - extracted: seq_range_to_fast, tt (``make seq-range``, 974f8a6)
    * - Latency from IF chip edge to CHIP edge
-     - 4.7 to 6.1 us
-     - 24.5 to 30.3 us
+     - 4.9 to 5.6 us (three corners)
+     - 25.5 us (tt)
      - extracted: decoder latency of packet_fast and packet_sens (CI run)
    * - Slicer delay, 20 mV overdrive
      - 1.1 to 1.2 us
@@ -256,9 +256,8 @@ both ranges at the three corners.
 -------------------------------
 
 The figures below come from the whole ``signoff run`` that .ci/run made on
-a clean clone of commit b276ed9 (extracted), which repeated those of
-commits 4d8ea04 and 00b310a to every digit, and the slicer hysteresis from slicer_dc on the
-schematic (``signoff sim``).
+a clean clone of commit bb0d925 on 2026-12-25 (extracted, "CI run"), and
+the slicer hysteresis from slicer_dc on the schematic (``signoff sim``).
 
 .. list-table::
    :header-rows: 1
@@ -270,8 +269,8 @@ schematic (``signoff sim``).
      - Bench
    * - Detector conversion gain at 20 mV (V/V)
      - 0.575
-     - 0.715
-     - 0.420
+     - 0.718
+     - 0.419
      - det_gain
    * - Gc(40 mV) / Gc(20 mV)
      - 2.020
@@ -284,49 +283,60 @@ schematic (``signoff sim``).
      - 0.07
      - det_gain
    * - bb_amp differential gain
-     - 12.9
-     - 14.3
-     - 11.0
+     - 12.7
+     - 14.2
+     - 10.8
      - bb_ac
    * - Step at bbp for 20 mV (mV)
-     - 73.5
-     - 100.8
-     - 45.9
+     - 72.4
+     - 100.6
+     - 44.7
      - snr
    * - Baseband -3 dB, fast (kHz)
-     - 45.2
-     - 38.3
-     - 54.6
+     - 40.3
+     - 34.1
+     - 48.9
      - bb_ac
    * - Baseband -3 dB, sensitive (kHz)
-     - 4.87
-     - 4.06
-     - 5.95
+     - 4.21
+     - 3.52
+     - 5.14
      - bb_ac
    * - SNR at the slicer input, sensitive (dB, .noise estimate)
-     - 44.1
-     - 46.2
-     - 41.0
+     - 46.7
+     - 48.9
+     - 43.6
      - snr
    * - Averager phase margin, fast and sensitive (deg)
-     - 81.1, 83.9
-     - 82.0, 84.7
-     - 79.9, 83.2
+     - 81.1, 84.1
+     - 82.0, 84.9
+     - 80.1, 83.5
      - stab
-   * - Smallest slicer hysteresis (mV, schematic)
-     - 3.52
-     - 3.08
-     - 2.28
-     - slicer_dc
+   * - Slicer trip points, fast range, up and down (mV, schematic)
+     - 4.20, 1.20
+     - 4.32, 1.32
+     - 3.93, 1.06
+     - model bench
+   * - Slicer trip points, sensitive range, up and down (mV, schematic)
+     - 1.60, 0.28
+     - 1.68, 0.34
+     - 1.53, 0.20
+     - model bench
+   * - Decision noise, fast and sensitive (mV rms, .noise estimate)
+     - 1.244, 0.467
+     - 1.366, 0.503
+     - 1.068, 0.416
+     - noise_split
    * - Model over transistors, Gc at 20 mV (dB)
-     - 0.15
-     - 0.19
-     - 0.13
+     - 0.16
+     - 0.20
+     - 0.14
      - model
 
-The block benches were also run once at the crossed corners (fast and hot
-at 1.62 V, slow and cold at 1.98 V, tt at 0 C and 70 C, and passives
-against transistors), where every row held (records of runs, section 7).
+The block benches were run once at the crossed corners (fast and hot at
+1.62 V, slow and cold at 1.98 V, tt at 0 C and 70 C, and passives against
+transistors) on the design of commit 974f8a6, where every row held (records
+of runs, section 7); they have not been run again on the present circuits.
 The conversion gain against amplitude is drawn below, the model's line with
 the transistor points at 20 and 40 mV.
 
@@ -349,16 +359,15 @@ the transistor points at 20 and 40 mV.
 -----------
 
 The residual slicer offset after the averager settles has a sigma of
-2.84 % of the 20 mV step over 30 samples at tt (offset, CI run) and 4.58 %
-at ff_hot, where the step is smallest (records of runs, section 4). The
-averager's own offset sigma is 1.87 mV; the run that made it is not
-recorded (the records of runs do not hold it, and design failures, note
-19, gives it without naming its run). With five samples each, the fast
-packet decodes with no bit error at ss_cold and ff_hot, and the idle
-channel stays low with no CHIP edge in all five samples at tt (records of
-runs, sections 1 and 2). The detector's
-3 sigma offset of 20 mV at dp - dn costs no bit at ss_cold or ff_hot
-(records of runs, section 3).
+3.53 % of the 20 mV step over 30 samples at tt, and the averager's own
+offset (thr - bbp at rest, fast range) a sigma of 1.85 mV over the same
+samples (offset, tt, 30 samples, ``signoff sim``, 2026-12-25, the same
+bench as the slicer_offset row). In one of those samples the upward trip
+point lies 0.05 mV below zero, so that sample rests with CHIP high; the
+idle channel under mismatch is not yet a row (signoff/pending,
+idle_mismatch). The recorded mismatch runs of the records of runs
+(sections 1 to 4) were made on the design of commit 974f8a6 and not
+repeated.
 
 7. Control logic
 ----------------
@@ -397,7 +406,7 @@ test that fails on any unknown output. The stock OpenROAD flow on
 sky130hd routes the block with no violation, with a worst slack of
 4.28 ns at the slow corner and 4.43 ns at the fast corner with a 5 %
 derate against a 10 ns virtual clock (ctrl_sim and ctrl_flow, CI run of
-commit b276ed9).
+commit bb0d925).
 
 8. Layout and area
 ------------------

@@ -223,12 +223,15 @@ records of runs (doc/records.rst), cited by section number and title.
      - degrades margin
      - The idle rows and the 10 mV packet are kept, the hysteresis is
        3.08 mV at ss_cold.
-     - slicer_dc, idle, packet_fast_10mv at every corner; hysteresis_noise
-       is listed in signoff/pending.
+     - slicer_dc, idle, packet_fast_10mv at every corner. With the
+       present slicer the hysteresis is 3.0 mV fast at tt, and
+       hysteresis_noise is replaced by the glitch count of noisy packets
+       (row 27).
    * - 19
-     - Magic extracts about 0.6 fF per um of MIM perimeter between the two
-       plates as wiring, on top of the kit model's own perimeter term, so the
-       extracted cells may carry that capacitance twice.
+     - Magic extracts capacitance between the two plates of each MIM beside
+       the kit's MIM model. It is Magic's metal 4 over metal 3 overlap
+       capacitance, about 4 % of the MIM capacitance, so the extracted
+       cells carry slightly more capacitance than the schematic.
      - degrades margin
      - None. It lowers the extracted bandwidths by 5 to 10 % and every row
        still holds, so the extracted figures are kept as the conservative

@@ -6,7 +6,9 @@ design benches under bench/ run with ``signoff sim`` at the corner named.
 Notes 1 to 14 are on the schematic. From note 15 on, sq_det and bb_amp are
 simulated from their extracted layouts and the other blocks from their
 schematics, unless a note says otherwise. Notes 21 to 23 concern the model
-and the flow of the control logic.
+and the flow of the control logic. Notes 29 to 41 were met while the
+decision path was revised to keep the common mode of bb_amp off the
+decision.
 
 1. M1 gain short of budget on the standard device
 -------------------------------------------------
@@ -453,3 +455,16 @@ but the transistors still make about twice its errors (records of runs,
 section 10), and the transistor decision reaches a mark that follows a
 space about 0.5 mV lower than the model 3 to 6 us into the chip, for a
 cause not found yet. This stays listed in signoff/pending.
+
+41. Slow settling after EN at ss_cold
+-------------------------------------
+
+The noisy fast packet at ss_cold stopped in its calibration pass, because
+the mean of thr - bbp moved by 0.88 mV between the halves of its window,
+1.02 to 2.02 ms after EN, against the bench's 0.5 mV limit (packet_noisy_fast,
+ss_cold, ``make noisy-packets``). At tt and ff_hot it moved by 0.36 mV and
+0.16 mV. bbp is still settling there, most likely with the filtered bias
+lines, which are slowest at ss_cold, and the averager follows it with a lag.
+The fast packet at 20 mV still decodes at ss_cold with a 1.0 ms warm-up
+(packet_fast), but the ss_cold comparison with the model was not run, and
+the warm-up at ss_cold is left to the work on acquisition.

@@ -510,3 +510,110 @@ the tail together take 1.5 to 2 % of the fast-range noise and 7 to 8.4 %
 of the sensitive-range noise, under the 10 % budget. The averager's share
 grew in the sensitive range with its self-cascoded mirrors.
 
+10. Model against noisy transistors
+-----------------------------------
+
+``make noisy-packets`` compares the model with seeded noisy transistor
+packets. The noise is a gaussian current between dp and dn, held 2 us a
+sample, because the detector's noise enters there and reaches the decision
+through the same poles. A calibration pass with no carrier scales it so
+that the spread of bbp - thr equals the .noise of the same input from 1 Hz
+to 10 MHz at that corner and range; both figures are printed. The model run
+of the corner (``make model-records``) chooses two amplitudes where it
+predicts about 8 % and 3 % BER. A fast packet carries the preamble and 200
+random data bits, and a sensitive packet the preamble and 50 bits with its
+preamble 9.5 ms after EN, once thr has settled. The model runs 100 of its
+own bits for each transistor bit, and the transistor count must lie in
+the 95 % Poisson range of the model's expected count. The runs were made
+on 2026-12-25 on the present circuits, with the model mended as in design
+failures, note 40.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Range
+     - IF (mV)
+     - .noise / transient spread (mV rms)
+     - Bits
+     - Errors
+     - Model BER
+     - Expected
+     - 95 % range
+     - Verdict
+   * - tt
+     - fast
+     - 7.70
+     - 1.245 / 1.279
+     - 200
+     - 32
+     - 0.080
+     - 16.0
+     - 9 to 24
+     - outside
+   * - tt
+     - fast
+     - 8.20
+     - 1.245 / 1.279
+     - 200
+     - 16
+     - 0.029
+     - 5.8
+     - 2 to 11
+     - outside
+   * - ff_hot
+     - fast
+     - 9.05
+     - 1.069 / 1.078
+     - 200
+     - 38
+     - 0.083
+     - 16.7
+     - 9 to 25
+     - outside
+   * - ff_hot
+     - fast
+     - 9.64
+     - 1.069 / 1.078
+     - 200
+     - 19
+     - 0.030
+     - 6.0
+     - 2 to 11
+     - outside
+   * - tt
+     - sensitive
+     - 4.61
+     - 0.467 / 0.467
+     - 100
+     - 10
+     - 0.083
+     - 8.3
+     - 3 to 14
+     - inside
+   * - tt
+     - sensitive
+     - 4.91
+     - 0.467 / 0.467
+     - 100
+     - 4
+     - 0.029
+     - 2.9
+     - 0 to 7
+     - inside
+
+The sensitive rows are two packets of 50 bits each, seeds 1 and 2. The
+ss_cold runs stopped in their calibration pass, because thr - bbp still
+moved by 0.88 mV across the window 1 to 2 ms after EN (design failures,
+note 41). In the sensitive range the model and the transistors agree. In
+the fast range the transistors make about twice the model's errors, which
+is worth about 0.3 dB of amplitude, because the model's error rate falls by
+about 2.7 times for each 6 % of amplitude there. Before the model was
+mended it predicted 16.4 errors at 7.3 mV at tt where the transistors made
+44 (design failures, note 40).
+
+``make noisy-glitches`` runs one noisy fast packet of 200 data bits at each
+corner, 2 dB above the model bench's fast-range sensitivity, and counts the
+stray CHIP pulses that the decoder finds. At tt (11.62 mV) and ff_hot
+(13.81 mV) the packets decoded with no bit error and no glitch. The ss_cold
+packet stopped in its calibration pass, as in the comparison above.

@@ -18,13 +18,13 @@ subcircuit at transistor level; the control logic is sky130_fd_sc_hd cells.
 
 ## Results
 
-The table gives the figures of the specification rows from the whole
-`signoff run` that .ci/run made on a clean clone of commit b276ed9 on
-2026-12-25, whose verdict was SIGNOFF PASS for every configuration. The
-row figures equal those of the runs of commits 4d8ea04 and 00b310a to every
-digit. sq_det and bb_amp were simulated from their extracted
-layouts and the other blocks from their schematics. signoff's own table
-calls every row "on the schematic" while any block is not drawn.
+The table gives the figures of the specification rows and of the
+decision-path rows from the whole `signoff run` that .ci/run made on a
+clean clone of commit bb0d925 on 2026-12-25 with an empty HOME. sq_det and
+bb_amp were simulated from their extracted layouts and the other blocks
+from their schematics; signoff's own table calls every row "on the
+schematic" while any block is not drawn. The verdict of the channel's
+configuration is given below the table.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
@@ -33,28 +33,40 @@ calls every row "on the schematic" while any block is not drawn.
 | fast_packet_10mv (stretch), bit errors | 0 | 0 | 0 | 0 | met |
 | square_law, Gc(40 mV) / Gc(20 mV) | 1.7 to 2.3 | 2.020 | | | met |
 | if_flatness, Gc(10 MHz) / Gc(1 MHz) | +-3 dB | 0.03 dB | 0.005 dB | 0.07 dB | met |
-| bw_fast, -3 dB | >= 30 kHz | 45.2 kHz | 38.3 kHz | 54.6 kHz | met |
-| bw_sens, -3 dB | 3 to 10 kHz | 4.87 kHz | 4.06 kHz | 5.95 kHz | met |
-| snr_sens (.noise estimate) | >= 20 dB | 44.1 dB | 46.2 dB | 41.0 dB | met |
-| slicer_offset, sigma of 30 samples | <= 10 % of step | 2.84 % | | | met |
-| avg_pm_sens | >= 60 deg | 83.9 | 84.7 | 83.2 | met |
-| avg_pm_fast | >= 60 deg | 81.1 | 82.0 | 79.9 | met |
-| idd_sens | <= 12 uA | 5.78 uA | | | met |
-| idd_fast | <= 30 uA | 7.08 uA | | | met |
-| model_gain, model over transistors | +-2 dB | 0.15 dB | 0.19 dB | 0.13 dB | met |
+| bw_fast, -3 dB | >= 30 kHz | 40.3 kHz | 34.1 kHz | 48.9 kHz | met |
+| bw_sens, -3 dB | 3 to 10 kHz | 4.21 kHz | 3.52 kHz | 5.14 kHz | met |
+| snr_sens (.noise estimate) | >= 20 dB | 46.7 dB | 48.9 dB | 43.6 dB | met |
+| slicer_offset, sigma of 30 samples | <= 10 % of step | 3.53 % | | | met |
+| avg_pm_sens | >= 60 deg | 84.1 | 84.9 | 83.5 | met |
+| avg_pm_fast | >= 60 deg | 81.1 | 82.0 | 80.1 | met |
+| idd_sens | <= 12 uA | 5.82 uA | | | met |
+| idd_fast | <= 30 uA | 7.47 uA | | | met |
+| model_gain, model over transistors | +-2 dB | 0.16 dB | 0.20 dB | 0.14 dB | met |
 | ctrl_bench, failures (RTL and cell netlist) | 0 | 0 | | | met |
 | ctrl_reset, unknown outputs | 0 | 0 | | | met |
 | ctrl_route, violations | 0 | 0 | | | met |
 | ctrl_slack_slow, ctrl_slack_fast | >= 0 ns | 4.28 ns, 4.43 ns | | | met |
+| decision_noise_fast (.noise, 1 Hz to 10 MHz) | <= 1.40 mV | 1.244 mV | 1.366 mV | 1.068 mV | met |
+| decision_noise_sens (.noise, 1 Hz to 10 MHz) | <= 0.55 mV | 0.467 mV | 0.503 mV | 0.416 mV | met |
+| bias_tail_share_fast, _sens | <= 10 % | 1.7 %, 7.3 % | 2.0 %, 7.0 % | 1.5 %, 8.4 % | met |
+| avg_rest_fast, _sens, thr - bbp at rest | +-0.5 mV | 0.01, 0.20 mV | 0.01, 0.19 mV | 0.01, 0.26 mV | met |
+| model_sens_fast (model, BER 1e-3) | <= 10 mV tt, <= 12 mV | 9.23 mV | 8.35 mV | 10.97 mV | met |
+| model_sens_sens (model, BER 1e-3) | <= 6.5 mV tt, <= 8 mV | 5.63 mV | 5.10 mV | 6.89 mV | met |
+| trip_sigma_fast, upward trip over the noise | <= 3.9 | 3.38 | 3.16 | 3.69 | met |
+| trip_sigma_sens, upward trip over the noise | <= 3.9 | 3.83 | 3.70 | 4.24 | missed at ff_hot, pending |
 
 The project's own rows of the same run hold the glitch count of every
-packet bench and the idle channel at 0, with one miss: the stretch row
-fast_10mv_glitches counts 2 stray CHIP pulses at ff_hot. sq_det and bb_amp
-pass DRC, LVS and their own rows (SIGNOFF PASS for signoff/sq_det.toml and
-signoff/bb_amp.toml), and all four planted faults were caught (a bank
-switch swapped in bb_amp, the IDET mirror at four times its width, a
-replica drain bus cut in the sq_det layout, and CHIP gated by RANGE in the
-logic).
+packet bench and the idle channel at 0 at every corner, the stretch rows
+included. The channel's configuration ends SIGNOFF OPEN, because its one
+missed row, trip_sigma_sens at ff_hot, is a project row that stands in
+signoff/pending after three recorded attempts; no locked row is missed.
+sq_det and bb_amp pass DRC, LVS and their own rows (SIGNOFF PASS for
+signoff/sq_det.toml and signoff/bb_amp.toml). All four planted faults were
+caught: the bank switches swapped in bb_amp (bw_fast, 3.5 kHz), the
+fast-range ISL unit of the bias block at four times its width
+(trip_sigma_fast, 5.7 to 7.0 sigma at the three corners), a replica drain
+bus cut in the sq_det layout (lvs), and CHIP gated by RANGE in the logic
+(ctrl_bench).
 
 The decision slices bbp against its running mean, and the common mode of
 bb_amp is kept off bbp at its source: the bias block filters the gate lines
@@ -84,7 +96,7 @@ their reasons and best figures. None is a locked row.
 |---|---|---|
 | trip_sigma_sens | 4.24 sigma at ff_hot (3.9 allowed) | the trip points follow the resistor corner while the sensitive-range noise falls 11 % at ff_hot; three recorded attempts, and the one that met it made the seeded idle bench show a CHIP pulse |
 | model_noisy | 32 transistor errors against 16 expected (7.7 mV, fast, tt) | the model, mended twice, is still optimistic against noisy transistors; the transistors lose more marks that follow a space |
-| noisy_glitches | not run | replaces hysteresis_noise: glitches of noisy fast packets 2 dB above the sensitivity |
+| noisy_glitches | 0 glitches at tt and ff_hot, ss_cold not run | replaces hysteresis_noise: glitches of noisy fast packets 2 dB above the sensitivity; the ss_cold run stopped on a settling check |
 | first_mark_late | no bit error, 1 late edge (974f8a6) | not re-run on the present decision path |
 | idle_mismatch, idle_rate, macro | not built | the idle channel under mismatch, the idle chip rate at a lowered trip, and the remaining cells and the macro |
 
@@ -107,7 +119,8 @@ scripts/plot_layout.py):
     make gds
     make layout-plots
 
-The sensitive packet at typical, about three minutes:
+The sensitive packet at typical, which took 399 s on the 8-core machine
+with nothing else running (2026-12-25):
 
     make sens
 
@@ -159,8 +172,9 @@ the project package ookwake (`python3 -m pip install .`), all of which
 .ci/run installs.
 
 The wall time of each signoff run is printed by `make test`. On the 8-core
-machine of the run above .ci/run took 552 s in all, of which the signoff
-run of the channel took 504 s, with its three faults.
+machine of the run above .ci/run took 962 s in all, of which the signoff
+run of the channel took 899 s with its three faults (405 s of it the
+faults), while other long runs shared the machine.
 
 ## Contents
 
