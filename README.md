@@ -72,11 +72,12 @@ The decision slices bbp against its running mean, and the common mode of
 bb_amp is kept off bbp at its source: the bias block filters the gate lines
 of the bb_amp tail and of its own PMOS copies, the tail is degenerated, and
 each bb_amp output has about 1 pF to VSS. The decision noise is 1.24 mV
-fast and 0.467 mV sensitive at tt, 98 % and 92 % of it from the detector
-and the rest of the channel (``make noise-split``, extracted; it was 1.65
-and 0.99 mV, with 38 % and 76 % from the bias chain and the tail, on the
-design of commit 974f8a6). The slicer's trip points are fractions of ISL
-times matched resistors and scale with the range.
+fast and 0.467 mV sensitive at tt, of which the bias block and the bb_amp
+tail make up 1.7 % and 7.3 % of the power (``make noise-split``,
+extracted). On the design of commit 974f8a6 it was 1.65 and 0.99 mV, with
+37 % and 76 % from the bias chain and the tail (records of runs, section
+9). The slicer's trip points are fractions of ISL times matched resistors
+and scale with the range.
 
 The model bench gives a sensitivity (IF amplitude at a bit-error rate of
 10^-3, sens_fast_mv and sens_sens_mv) of 9.23 mV in the fast range and
