@@ -12,8 +12,8 @@ review of the two-stage averager that replaced the single-stage one. Rows
 second revision of the decision path in the plan (its section 10). Rows 33
 to 38 come from the review of the chosen decision-path topology by one
 reviewer who had only the specification and the plan, made before the
-design work. The table below gives each finding, its severity, the fix and
-what covers it.
+design work. Rows 39 to 45 were found in the runs of that revision. The
+table below gives each finding, its severity, the fix and what covers it.
 The figures in the failing-case column of rows 1 to 10 are the review's
 hand calculations. All other figures come from the bench runs named beside
 them, made with ``signoff sim`` on 2026-12-24 and 2026-12-25 with sq_det and
@@ -403,3 +403,50 @@ records of runs (doc/records.rst), cited by section number and title.
      - Not yet fixed. It is taken with the idle channel under mismatch
        (row 24).
      - Listed in signoff/pending (idle_mismatch).
+   * - 39
+     - With the common mode removed the fast-range decision noise was
+       1.50 mV at ss_cold on the schematic, over its 1.40 mV budget.
+     - blocks a row
+     - Lower fast-range bandwidth with the common-mode capacitors (design
+       failures, note 31).
+     - Row decision_noise_fast at every corner and bw_fast (signoff run).
+   * - 40
+     - The filtered tail gate line kept about 19 nA in each tail unit
+       0.3 ms after EN fell.
+     - degrades margin
+     - An NMOS switch on ONB empties the line (design failures, note 32).
+     - bias_op prints off_max_na (under 3 pA).
+   * - 41
+     - A RANGE change steps thr by 14 to 28 mV through the averager's fold
+       node, settling in 3.4 to 3.8 ms.
+     - degrades margin
+     - Not fixed; the datasheet states it (design failures, note 34).
+     - packet_sens at tt decodes at 20 mV with the quick start (signoff
+       run); the start near the sensitivity is taken with acquisition.
+   * - 42
+     - The first cut of the new slicer kicked its inputs by up to 6 mV and
+       left its first inverter at mid-rail.
+     - degrades margin
+     - Tail capacitor and an output latch (design failures, note 35).
+     - slicer_dc (kick, crowbar) and the idle rows (signoff run).
+   * - 43
+     - The IDET width fault could not move a model figure with margin at
+       every corner.
+     - blocks CI
+     - Replaced by the fast-range ISL unit at four times its width
+       (design failures, note 37).
+     - faults check of the signoff run (isl_mirror_width caught by
+       trip_sigma_fast at every corner).
+   * - 44
+     - At ss_cold thr - bbp still moved 0.88 mV between 1 and 2 ms after
+       EN, so the noisy benches stopped on their settling check.
+     - degrades margin
+     - Not fixed (design failures, note 41).
+     - ``make noisy-packets`` (records of runs, section 10); listed in
+       signoff/pending (model_noisy, noisy_glitches).
+   * - 45
+     - The model bench's slicer step test lost its levels between plots and
+       stopped.
+     - blocks a row
+     - Levels kept as strings (design failures, note 42).
+     - model bench at every corner (signoff run).

@@ -6,7 +6,7 @@ design benches under bench/ run with ``signoff sim`` at the corner named.
 Notes 1 to 14 are on the schematic. From note 15 on, sq_det and bb_amp are
 simulated from their extracted layouts and the other blocks from their
 schematics, unless a note says otherwise. Notes 21 to 23 concern the model
-and the flow of the control logic. Notes 29 to 41 were met while the
+and the flow of the control logic. Notes 29 to 42 were met while the
 decision path was revised to keep the common mode of bb_amp off the
 decision.
 
@@ -468,3 +468,12 @@ lines, which are slowest at ss_cold, and the averager follows it with a lag.
 The fast packet at 20 mV still decodes at ss_cold with a 1.0 ms warm-up
 (packet_fast), but the ss_cold comparison with the model was not run, and
 the warm-up at ss_cold is left to the work on acquisition.
+
+42. Step responses lost between plots
+-------------------------------------
+
+The first version of the slicer step test in model_slicer.sp read the
+trip levels and the half-supply level from vectors of the ramp's plot
+after a new transient had opened its own plot, so its measure could not
+be evaluated and the model bench stopped (model, tt). The levels are now
+kept as strings before each step.
