@@ -54,7 +54,7 @@ fast:
 # recorded long runs
 offset-packets:
 	for corner in ss_cold ff_hot; do \
-	    signoff sim $(MAIN) packet_fast_offset --corner $$corner --at det_offset=0.02,-0.02 \
+	    signoff sim $(MAIN) packet_fast_offset --corner $$corner --at det_offset=0.02,-0.02 -j 2 \
 	        --out build/records/offset_$$corner || exit 1; \
 	done
 
@@ -93,8 +93,13 @@ crossings:
 # sequences on the whole channel
 sequences: seq-thr-rail seq-range seq-en-drop sens-corners fast-long fast-mismatch
 
+# idle channel without noise over 10 mismatch samples at the extreme corners
+# (the signoff run takes 30 samples at tt)
 idle-mismatch:
-	signoff sim $(MAIN) idle --corner tt --samples 5 --out build/records/idle_mismatch
+	for corner in ss_cold ff_hot; do \
+	    signoff sim $(MAIN) idle_mismatch --corner $$corner --samples 10 -j 2 \
+	        --out build/records/idle_mismatch_$$corner || exit 1; \
+	done
 
 seq-thr-rail:
 	signoff sim $(MAIN) seq_thr_rail --corner tt --at thr_level=0,1 --out build/records/thr_rail
@@ -116,7 +121,7 @@ fast-long:
 
 fast-mismatch:
 	for corner in ss_cold ff_hot; do \
-	    signoff sim $(MAIN) packet_fast --corner $$corner --samples 5 \
+	    signoff sim $(MAIN) packet_fast --corner $$corner --samples 5 -j 3 \
 	        --out build/records/fast_mismatch_$$corner || exit 1; \
 	done
 
@@ -195,6 +200,47 @@ noisy-glitches:
 	    grep -h '^packet_noisy_fast.*glitches=' $(NOISY)/glitches_$$corner.log || exit 1; \
 	done
 
+# idle chip rate with noise against the model: the model picks a rest shift
+# of bbp - thr that brings its rate to about 10^3 edges a second, the
+# idle_rate bench shifts the averager by that much and counts CHIP edges,
+# and the count is compared with the model's expectation. One run a corner
+# and range, each in its own folder, so make -j spreads them over cores.
+# The model run of the corner is reused, and the comparison stops if its
+# .noise figure is not the run's, as after a change in ip/.
+IDLE_RATE         := build/records/idle_rate
+IDLE_RATE_CORNERS := tt ss_cold ff_hot
+IDLE_RATE_CASES   := $(foreach corner,$(IDLE_RATE_CORNERS),fast/$(corner) sens/$(corner))
+IDLE_RATE_TABLES  := $(IDLE_RATE_CASES:%=$(IDLE_RATE)/%.csv)
+
+.PHONY: idle-rate
+
+idle-rate: $(IDLE_RATE_TABLES)
+	$(PYTHON) -m ookwake.idle_rate summary $^ --out $(IDLE_RATE)/summary.csv
+
+$(foreach case,$(IDLE_RATE_CASES), \
+    $(eval $(IDLE_RATE)/$(case).log: $(call model_channel,$(notdir $(case)))) \
+    $(eval $(IDLE_RATE)/$(case).csv: $(IDLE_RATE)/$(case).log))
+
+# RANGE/CORNER.log: shift from the model, then the run
+$(IDLE_RATE)/%.log:
+	mkdir -p $(@D)
+	$(PYTHON) -m ookwake.idle_rate choose $< --range $(*D) --out $(IDLE_RATE)/$*.shift
+	shift=$$(sed -n 's/^shift = //p' $(IDLE_RATE)/$*.shift); \
+	test -n "$$shift" || { echo "no shift in $(IDLE_RATE)/$*.shift" >&2; exit 1; }; \
+	echo "circuit: commit $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- ip || echo ', ip/ changed since')" > $@.part; \
+	rm -rf $(IDLE_RATE)/$*; \
+	start=$$(date +%s); \
+	signoff sim $(MAIN) idle_rate --corner $(*F) -j 1 --at fast=$(if $(filter fast,$(*D)),1,0) \
+	    --at shift=$$shift --out $(IDLE_RATE)/$* >> $@.part || exit 1; \
+	echo "wall time: $$(( $$(date +%s) - start )) s" >> $@.part
+	mv $@.part $@
+	grep -h '^idle_rate\|^wall time' $@
+
+# RANGE/CORNER.csv: the run against the model
+$(IDLE_RATE)/%.csv:
+	$(PYTHON) -m ookwake.idle_rate compare $(call model_channel,$(*F)) --range $(*D) \
+	    --run $(IDLE_RATE)/$* --corner $(*F) --out $@
+
 # datasheet curves (needs matplotlib), after make model-records
 plots:
 	signoff sim $(MAIN) packet_fast --corner tt --out build/plots/packet_fast
@@ -219,3 +265,43 @@ model-records:
 	            --out build/records/model_ber_$${view}_$$corner.csv || exit 1; \
 	    done; \
 	done
+
+# ---------------------------------------------------------------- acquisition
+# End of the first preamble mark: strong and offset fast packets at the
+# extreme corners, the fast packet under mismatch (fast-mismatch), and the
+# quick and direct sensitive starts. Each target prints the circuit it ran on
+# and the wall time of each run, from its run folder.
+ACQUIRE := build/records/acquire
+
+# 1 dB above the sensitive-range sensitivity at tt (5.63 mV)
+SENS_START_AMP ?= 0.00632
+
+circuit_state = echo "circuit: commit $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- ip || echo ', ip/ changed since')"
+# The simulator's own time: run.log is opened once the run has its core.
+run_times     = for run in $(1)/spec/*/*/; do \
+                    echo "wall time of $$run: $$(( $$(stat -c %Y $$run/run.log) - $$(stat -c %W $$run/run.log) )) s"; \
+                done
+
+.PHONY: acquisition acquire-strong acquire-sens
+
+acquisition: acquire-strong fast-mismatch acquire-sens
+
+# A missed row stops make only after the wall times are printed.
+acquire-strong:
+	@$(circuit_state)
+	signoff sim $(MAIN) packet_fast_offset --corner ss_cold,ff_hot -j 3 \
+	    --at amp=0.3,1 --at det_offset=0.02,-0.02 --out $(ACQUIRE)/strong; \
+	status=$$?; $(call run_times,$(ACQUIRE)/strong); exit $$status
+
+# Both starts at tt on one core beside both extremes on two, three in all.
+acquire-sens:
+	@$(circuit_state)
+	mkdir -p $(ACQUIRE)
+	signoff sim $(MAIN) packet_sens packet_sens_direct --corner tt -j 1 --at amp=$(SENS_START_AMP) \
+	    --out $(ACQUIRE)/sens_tt > $(ACQUIRE)/sens_tt.log & typical=$$!; \
+	signoff sim $(MAIN) packet_sens packet_sens_direct --corner ss_cold,ff_hot -j 2 \
+	    --out $(ACQUIRE)/sens_extremes > $(ACQUIRE)/sens_extremes.log & extremes=$$!; \
+	wait $$typical; first=$$?; wait $$extremes; second=$$?; \
+	cat $(ACQUIRE)/sens_tt.log $(ACQUIRE)/sens_extremes.log; \
+	$(call run_times,$(ACQUIRE)/sens_tt); $(call run_times,$(ACQUIRE)/sens_extremes); \
+	test $$first = 0 && test $$second = 0

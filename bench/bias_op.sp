@@ -19,7 +19,7 @@ vfast  fast   0     pulse(0 {vdd} 1m 10n 10n 1m 1)
 vfastb fastb  0     pulse({vdd} 0 1m 10n 10n 1m 1)
 
 * ---------------------------------------------------------------- device
-xdut   vbias 0 ibias on onb fast fastb vcas idet ntail iavg iavo isl bias
+xdut   vbias 0 ibias on onb fast fastb vcas idet ntail iavg iavo isl sloff bias
 
 * ---------------------------------------------------------------- loads
 vmdet  idet   ldet  0
@@ -76,6 +76,16 @@ meas tran t_sl   when i(vmsl)=0.1125u rise=1 from=20u
 meas tran t_bb   when i(vmbb)=0.225u  rise=1 from=20u
 meas tran t_vcas when v(vcas)=0.5     rise=1 from=20u
 
+* ---------------------------------------------------------------- slicer hold
+* SLOFF must sit near VSS once the tail is up, near VDD with ON low, and
+* cross half the supply after the tail current has left zero.
+let hold = v(sloff) - v(vbias)/2
+meas tran t_hold     when hold=0 fall=1 from=20u
+meas tran sloff_sens avg v(sloff) from=0.8m to=0.95m
+meas tran sloff_fast avg v(sloff) from=1.8m to=1.95m
+meas tran sloff_off  avg v(sloff) from=2.2m to=2.3m
+meas tran ibb_hold   find i(vmbb) when hold=0 fall=1 from=20u
+
 let idet_sens_ua  = idet_sens * 1e6
 let ibb_sens_ua   = ibb_sens * 1e6
 let iavg_sens_na  = iavg_sens * 1e9
@@ -116,6 +126,13 @@ echo "start_avg_us = $&start_avg_us"
 echo "start_sl_us = $&start_sl_us"
 echo "start_bb_us = $&start_bb_us"
 echo "start_vcas_us = $&start_vcas_us"
+let release_us    = (t_hold - 20u) * 1e6
+let tail_share_at_release_pct = 100 * ibb_hold / ibb_sens
+echo "release_us = $&release_us"
+echo "tail_share_at_release_pct = $&tail_share_at_release_pct"
+echo "sloff_sens_v = $&sloff_sens"
+echo "sloff_fast_v = $&sloff_fast"
+echo "sloff_off_v = $&sloff_off"
 .endc
 
 .end

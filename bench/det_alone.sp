@@ -22,7 +22,7 @@ vonb   onb   0     0
 vfast  fast  0     {vdd}
 vfastb fastb 0     0
 * The outputs that feed the other blocks sink to ground.
-xbias  vdd 0 ibias on onb fast fastb vcas idet 0 0 0 0 bias
+xbias  vdd 0 ibias on onb fast fastb vcas idet 0 0 0 0 sloff bias
 
 * ----------------------------------------------------------------------------
 * IF drive, 1 kohm a side, 1 us ramp

@@ -21,7 +21,7 @@ vrange range 0     {vdd*fast}
 rtop   vdd   half  1meg
 rbot   half  0     1meg
 
-xbias  vdd 0 ibias on onb fst fstb vcas idet ibb iavg iavo isl  bias
+xbias  vdd 0 ibias on onb fst fstb vcas idet ibb iavg iavo isl sloff bias
 xctrl  vdd 0 en range sout chip on onb fst fstb           ook_ctrl
 cload  chip  0     0.5p
 
@@ -42,7 +42,7 @@ vcm    cm    0     {vdd/2}
 vthr   vdd   inm   dc {rest}
 vramp  mid   inm   dc 0 pwl(0 -40m 0.1m -40m 4.1m 40m 4.2m 40m 8.2m -40m)
 rsrc   mid   inp   1meg
-xslc   vdd 0 inp inm sout isl onb                         slicer
+xslc   vdd 0 inp inm sout isl onb onb                     slicer
 cw_bbp inp   0     25f
 cw_sou sout  0     10f
 

@@ -29,8 +29,8 @@ xdet   vdd 0 ifp ifn dp dn idet vcas                   sq_det
 xbb    vdd 0 dp dn bbp bbn ibb fast fastb              bb_amp
 xavg   vdd 0 bbp thr thr iavg iavo on onb                   avg_ota
 vsweep sinp  bbp   pwl(0 0 100u -40m 2.1m 40m 4.1m -40m)
-xslc   vdd 0 sinp thr sout isl onb                     slicer
-xbias  vdd 0 ibias on onb fast fastb vcas idet ibb iavg iavo isl  bias
+xslc   vdd 0 sinp thr sout isl onb sloff               slicer
+xbias  vdd 0 ibias on onb fast fastb vcas idet ibb iavg iavo isl sloff bias
 xctrl  vdd 0 en range sout chip on onb fast fastb      ook_ctrl
 cload  chip  0     0.5p
 

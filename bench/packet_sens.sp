@@ -3,7 +3,9 @@ packet_sens  sensitive-range packet at 20 mV on a 1 MHz carrier
 * packet_sens.sp  whole channel, sensitive-range packet
 * ----------------------------------------------------------------------------
 * EN rises at 20 us with RANGE high and no initial condition, RANGE falls
-* 1 ms later and the preamble starts 1.5 ms after EN.
+* 1 ms later and the preamble starts 2.5 ms after that (the quick start).
+* A RANGE change steps thr by 14 to 20 mV, which takes that long to settle
+* near the sensitivity.
 
 .include ../ip/ook_wake.spice
 .include stim/packet_sens.inc
@@ -27,11 +29,12 @@ xdut   vdd 0 ifp ifn ibias en range chip ook_wake
 cload  chip  0     0.5p
 
 .control
+set num_threads=1
 save v(chip) v(xdut.bbp) v(xdut.thr)
-tran 20n 6.6m 0 40n
+tran 20n 8.6m 0 40n
 wrdata chip.txt v(chip)
-meas tran bbp_start find v(xdut.bbp) at=1.519m
-meas tran thr_start find v(xdut.thr) at=1.519m
+meas tran bbp_start find v(xdut.bbp) at=3.519m
+meas tran thr_start find v(xdut.thr) at=3.519m
 .endc
 
 .end

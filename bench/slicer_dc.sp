@@ -23,7 +23,7 @@ iisl   vsl    isl   dc 0.125u
 vonb   onb    0     dc 0
 
 * ---------------------------------------------------------------- device
-xdut   vsl    0     inp inm out isl onb slicer
+xdut   vsl    0     inp inm out isl onb onb slicer
 
 * and2 input of the control logic on its own supply
 xload  out    vload 0 0 vload vload x sky130_fd_sc_hd__and2_1

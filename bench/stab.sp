@@ -16,14 +16,14 @@ vrange range 0     {vdd*fast}
 vbbp   bbpsrc 0    {vdd-0.49}
 rbbp   bbpsrc bbp  1meg
 
-xbias  vdd 0 ibias on onb fst fstb vcas idet ibb iavg iavo isl  bias
+xbias  vdd 0 ibias on onb fst fstb vcas idet ibb iavg iavo isl sloff bias
 xctrl  vdd 0 en range sout chip on onb fst fstb           ook_ctrl
 cload  chip  0     0.5p
 
 * bias loads, as the other blocks present them
 xdet   vdd 0 ifp ifn dp dn idet vcas                      sq_det
 xbb    vdd 0 dp dn bbp2 bbn2 ibb fst fstb                 bb_amp
-xslc   vdd 0 bbp thr sout isl onb                         slicer
+xslc   vdd 0 bbp thr sout isl onb onb                     slicer
 rifp   ifp   cm    1k
 rifn   ifn   cm    1k
 vcm    cm    0     {vdd/2}

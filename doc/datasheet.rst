@@ -32,6 +32,14 @@ times larger in the fast range, like the decision noise. The averager's
 mirrors are self-cascoded on both sides, which holds thr within 0.3 mV of
 bbp at rest in both ranges.
 
+After EN the filtered gate lines take about 0.1 to 0.2 ms to turn the
+bb_amp tail on, and until then bbp sits at VDD. The bias block therefore
+holds the slicer's output low (its SLOFF output into the slicer's HOLD
+input) until a copy of one tail unit carries a third of that unit's final
+current, 175 to 192 us after EN at tt and ss_cold (schematic bias block,
+bias_op, ``signoff sim``). Without the hold, the averager's start carried
+thr below bbp and CHIP pulsed for about 45 us in every warm-up.
+
 Every figure below says whether it comes from the model, from the
 schematic, or from the extracted detector and gain stage (sq_det and
 bb_amp simulated from their layouts, the other blocks as schematic), and
@@ -99,15 +107,15 @@ commit, before the decision path was revised, and not again since.
      - 1.0 ms
      - 6.0 ms (direct start)
      - extracted: packet_fast, every corner (CI run); packet_sens_direct,
-       tt (``make sens-direct``, 974f8a6)
+       tt at 6.32 mV and ss_cold and ff_hot at 20 mV (``make acquire-sens``,
+       records of runs, section 11)
    * - Quick sensitive start, EN with RANGE high, RANGE falling 1.0 ms
        later, then the preamble
      -
-     - 0.5 ms after RANGE falls, 1.5 ms after EN (also one chip, 0.25 ms,
-       after RANGE falls 1.25 ms after EN, decoded at tt)
-     - extracted: packet_sens, tt (CI run); ss_cold and ff_hot
-       (``make sens-corners``, 974f8a6); seq_range_to_sens, tt
-       (``make seq-range``, 974f8a6)
+     - 2.5 ms after RANGE falls, 3.5 ms after EN
+     - extracted: packet_sens, tt at 20 mV (CI run); tt at 6.32 mV and
+       ss_cold and ff_hot at 20 mV (``make acquire-sens``, records of runs,
+       section 11)
    * - RANGE rising one chip before a fast preamble
      - decodes
      -
@@ -124,11 +132,21 @@ commit, before the decision path was revised, and not again since.
      - 3.1, 1.8 us
      - 6.1, 3.4 us
      - schematic: model bench (``make model-records``)
+   * - End of the first preamble mark after its ideal edge, 20 mV
+     - 0.13 to 0.21 chip (three corners)
+     - 0.15 chip (tt)
+     - extracted: packet_fast and packet_sens, rows first_mark_fast and
+       first_mark_sens (CI run)
+   * - CHIP released after EN
+     - 175 to 192 us (tt, ss_cold)
+     - the same
+     - schematic bias block: bias_op (``signoff sim``)
    * - Averager time constant
-     - 82 to 106 us
+     - 56 to 73 us
      - 722 to 918 us
-     - schematic averager: model bench (``make model-records``), three
-       corners
+     - schematic averager: model bench (fast: model runs of the
+       present circuits under build/records/model_extracted_CORNER;
+       sensitive: ``make model-records``), three corners
    * - CHIP while EN is low
      - held low (below 5 nV in the run)
      - held low
@@ -142,8 +160,18 @@ switching from the fast to the sensitive range lifts thr by 14 to 20 mV
 50 us later, and the reverse change lowers it by about 28 mV, which settles
 to 0.5 mV in 3.4 to 3.8 ms (schematic averager alone, tt, ss_cold and
 ff_hot, a short check run while the averager was changed and not kept as a
-bench). A packet near the sensitivity right
-after a RANGE change is therefore not assured (design failures, note 34).
+bench). A packet at 6.32 mV sent 0.5 ms after RANGE falls was lost at tt,
+so the quick start waits 2.5 ms (design failures, notes 34 and 46). When
+RANGE falls, the bank switches kick bbp by about 23 mV and CHIP pulses for
+about 10 us (packet_sens at tt, CI run), inside the quick start's warm-up
+(design failures, note 48).
+
+Strong packets end their first mark later than 20 mV ones, because bbp
+saturates at VDD and the averager slews: 0.30 to 0.43 chip after the ideal
+edge at ss_cold and 0.21 to 0.26 chip at ff_hot, at 300 mV and 1 V with
++20 mV or -20 mV at the detector outputs, with no bit error (extracted,
+``make acquire-strong``, records of runs, section 11). The quarter chip
+that the plan asks for is not met there (design failures, note 45).
 
 4. Operating ranges
 -------------------
@@ -151,9 +179,11 @@ after a RANGE change is therefore not assured (design failures, note 34).
 Both ranges are given side by side below, at tt unless noted. Sensitivity
 is the IF amplitude (differential peak) at a bit-error rate of 10^-3 as the
 model bench prints it (sens_fast_mv and sens_sens_mv, 100 packets of 200
-data bits a point), with the model's parameters taken from the schematic or
-with sq_det and bb_amp extracted (``make model-records``, whose model runs
-are kept under build/records/model_VIEW_CORNER). The model takes the
+data bits a point), with sq_det and bb_amp extracted (the model runs of
+the present circuits kept under build/records/model_extracted_CORNER, the
+same bench as the CI run), and with every block as schematic on the
+circuits of commit cf20f23, before the fast IAVG was raised and the slicer
+hold was added (``make model-records``). The model takes the
 averager's measured poles and the slicer's measured step response. Against
 seeded noisy transistor packets it is still optimistic: the transistors
 made about twice the errors it predicts at 3 and 8 % BER in the fast range
@@ -181,28 +211,32 @@ sensitivities below are the model's and carry that caveat.
      - extracted, bb_ac (signoff sim)
    * - Warm-up from EN
      - 1.0 ms
-     - 1.5 ms (quick) or 6.0 ms (direct)
+     - 3.5 ms (quick) or 6.0 ms (direct)
      - section 3
    * - Decision noise, 1 Hz to 10 MHz (mV rms, .noise estimate)
-     - 1.24
+     - 1.26
      - 0.467
-     - extracted, noise_split (``make noise-split``)
+     - extracted, model bench (present circuits)
    * - Upward trip point above the mean at rest (mV)
-     - 4.21
+     - 4.19
      - 1.79
      - trip from the schematic slicer, averager offset added, model bench
-   * - Sensitivity at tt, schematic (mV)
+   * - Sensitivity at tt, schematic, commit cf20f23 (mV)
      - 9.10
      - 5.69
      - model
    * - Sensitivity at tt, extracted (mV)
-     - 9.23
+     - 9.39
      - 5.63
      - model
    * - Sensitivity over the three corners, extracted (mV)
-     - 8.35 to 10.97
-     - 5.10 to 6.89
+     - 8.44 to 10.75
+     - 5.10 to 6.86
      - model
+   * - Idle chip rate with noise, tt (edges a second)
+     - 350, or 89 with the slicer's pole
+     - 15.5, or 6.1 with the slicer's pole
+     - model, Rice's formula (table below)
    * - Bit errors at 20 mV
      - 0 (every corner)
      - 0 (tt)
@@ -212,9 +246,11 @@ sensitivities below are the model's and carry that caveat.
      -
      - extracted, packet_fast_10mv (signoff sim)
 
-The model's sensitivity before and after extraction, in mV, is given per
-corner below (model bench, ``make model-records``). Extraction lowers the
-bandwidth and the noise together, so it moves the sensitivity by less than
+The model's sensitivity, in mV, is given per corner below. The schematic
+columns are from ``make model-records`` on the circuits of commit cf20f23,
+before the fast IAVG rose from 100 to 150 nA and before the slicer hold;
+the extracted columns are from the model bench on the present circuits.
+On the circuits of cf20f23, extraction moved the sensitivity by less than
 0.3 mV.
 
 .. list-table::
@@ -227,19 +263,19 @@ bandwidth and the noise together, so it moves the sensitivity by less than
      - Sensitive, extracted
    * - tt
      - 9.10
-     - 9.23
+     - 9.39
      - 5.69
      - 5.63
    * - ss_cold
      - 8.29
-     - 8.35
+     - 8.44
      - 5.10
      - 5.10
    * - ff_hot
      - 10.72
-     - 10.97
+     - 10.75
      - 6.71
-     - 6.89
+     - 6.86
 
 The sensitive range is now about 3.6 mV more sensitive than the fast range,
 because its decision noise is 2.7 times lower and its trip points scale
@@ -249,8 +285,51 @@ both ranges at the three corners.
 .. figure:: plots/bit_error_rate.png
 
    Bit-error rate against IF amplitude (model, parameters with sq_det and
-   bb_amp extracted, make model-records). A point with no error in 10^5
-   bits is drawn at half an error.
+   bb_amp extracted, make model-records on the circuits of commit cf20f23).
+   A point with no error in 10^5 bits is drawn at half an error.
+
+With no carrier, noise alone crosses the upward trip point now and then.
+The model gives the rate of rising CHIP edges from the noise spectrum of
+bbp - thr by Rice's formula, f_n exp(-T^2/2 sigma^2), with f_n the rms
+bandwidth of that spectrum and T the upward trip above the rest mean. The
+slicer answers short excursions only in part, so the model also gives the
+rate with the slicer's fitted pole ahead of the trip. The next table gives
+both, in edges a second (model bench on the present circuits, sq_det and
+bb_amp extracted).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Fast, Rice
+     - Fast, with slicer pole
+     - Sensitive, Rice
+     - Sensitive, with slicer pole
+   * - tt
+     - 350
+     - 89
+     - 15.5
+     - 6.1
+   * - ss_cold
+     - 591
+     - 215
+     - 22.0
+     - 10.2
+   * - ff_hot
+     - 155
+     - 20
+     - 3.8
+     - 1.1
+
+These rates lie far below what a transient can count, so the model was
+held to seeded noisy transistor runs at a trip lowered by a bench current
+into the averager, where it predicts about 10^3 edges a second (``make
+idle-rate``, records of runs, section 12). In the sensitive range the
+transistor counts lie inside the Poisson interval of the plain Rice rate.
+In the fast range they lie well below it and inside that of the rate with
+the slicer's pole, which is therefore the better estimate there. The rate
+is the price of the sensitivity, because a higher trip lowers the rate
+steeply but moves the sensitivity with it.
 
 5. Characteristics over corners
 -------------------------------
@@ -353,21 +432,33 @@ the transistor points at 20 and 40 mV.
 .. figure:: plots/packet_fast_tt.png
 
    Fast-range packet at 20 mV, bbp, thr and CHIP (extracted, packet_fast at
-   tt, make plots).
+   tt, make plots, drawn on the circuits of commit cf20f23, before the fast
+   IAVG rose to 150 nA).
 
 6. Mismatch
 -----------
 
 The residual slicer offset after the averager settles has a sigma of
-3.53 % of the 20 mV step over 30 samples at tt, and the averager's own
-offset (thr - bbp at rest, fast range) a sigma of 1.85 mV over the same
-samples (offset, tt, 30 samples, ``signoff sim``, 2026-12-25, the same
-bench as the slicer_offset row). In one of those samples the upward trip
-point lies 0.05 mV below zero, so that sample rests with CHIP high; the
-idle channel under mismatch is not yet a row (signoff/pending,
-idle_mismatch). The recorded mismatch runs of the records of runs
-(sections 1 to 4) were made on the design of commit 974f8a6 and not
-repeated.
+3.59 % of the 20 mV step over 30 samples at tt, and the averager's own
+offset (thr - bbp at rest, fast range) a sigma of 1.90 mV over the same
+samples (offset, tt, 30 samples, ``signoff sim`` on the present circuits,
+the bench of the slicer_offset row). The hysteresis is a fraction of ISL
+into matched resistors and spreads by a sigma of 0.17 mV.
+
+With no carrier and no noise, no mismatch sample makes more than one CHIP
+edge after the warm-up, in either range, over 30 samples at tt (rows
+idle_mismatch_fast and idle_mismatch_sens) and 10 samples at ss_cold and
+ff_hot (``make idle-mismatch``, records of runs, section 2). That one edge
+is a sample whose offset puts its rest level above the upward trip, so that
+CHIP rests high: 4 of 30 samples at tt in the fast range and 8 of 30 in
+the sensitive range, and 1 of 10 sensitive samples at ss_cold and ff_hot.
+Such a part still decodes packets, because thr rises in the first mark,
+but it gives no idle CHIP low, and its idle rate with noise is not the one
+of section 4. Removing it needs the averager and the slicer to cancel their
+offsets together, which this design does not do (design failures, note 43;
+signoff/pending, idle_rest_high). Over five mismatch samples at ss_cold and
+ff_hot the fast packet at 20 mV decodes with its first mark inside a
+quarter chip (``make fast-mismatch``, records of runs, section 11).
 
 7. Control logic
 ----------------

@@ -12,7 +12,11 @@ review of the two-stage averager that replaced the single-stage one. Rows
 second revision of the decision path in the plan (its section 10). Rows 33
 to 38 come from the review of the chosen decision-path topology by one
 reviewer who had only the specification and the plan, made before the
-design work. Rows 39 to 45 were found in the runs of that revision. The
+design work. Rows 39 to 45 were found in the runs of that revision. Rows
+46 and 61 to 63 were found in the runs on the idle channel and on
+acquisition, and rows 47 to 60 come from the review of the slicer hold by
+one reviewer who had only the specification and the plan, made before its
+design work. The
 table below gives each finding, its severity, the fix and what covers it.
 The figures in the failing-case column of rows 1 to 10 are the review's
 hand calculations. All other figures come from the bench runs named beside
@@ -285,10 +289,13 @@ records of runs (doc/records.rst), cited by section number and title.
        idle window with no noise, and no row runs the idle channel with
        mismatch.
      - degrades margin
-     - Not yet fixed. The slicer's hysteresis is now a current times a
-       matched resistor pair and its kick is under 0.3 mV, but the idle
-       channel under mismatch is not yet run as a row.
-     - Listed in signoff/pending (idle_mismatch).
+     - The slicer's hysteresis is a fraction of ISL into a matched
+       resistor pair (sigma 0.17 mV over 30 samples, offset bench) and its
+       kick is under 0.3 mV. With no noise, no sample makes more than one
+       CHIP edge after the warm-up in either range.
+     - Rows idle_mismatch_fast and idle_mismatch_sens, 30 samples at tt
+       (signoff run); ``make idle-mismatch``, 10 samples at ss_cold and
+       ff_hot (records of runs, section 2).
    * - 25
      - The model's sensitivity was never set against noisy transistors:
        seeded noisy packets at tt gave about 4 % BER where the model put
@@ -303,8 +310,13 @@ records of runs (doc/records.rst), cited by section number and title.
      - The first preamble mark ends about a quarter chip late at ss_cold
        with 40 or 300 mV, a +20 mV detector offset or one mismatch sample.
      - degrades margin
-     - Not yet fixed.
-     - Listed in signoff/pending (first_mark_late).
+     - At 20 mV, the fast IAVG was raised to 150 nA, so thr rises within
+       the first mark (design failures, note 44). Strong marks still end
+       late, because bbp saturates at VDD and the averager slews (note 45,
+       three recorded attempts).
+     - Rows first_mark_fast (every corner) and first_mark_sens (tt) in the
+       signoff run; ``make acquisition`` (records of runs, section 11).
+       Strong marks are listed in signoff/pending (first_mark_late).
    * - 27
      - hysteresis_noise judged 3.08 mV against noise integrated only to the
        -3 dB frequency.
@@ -337,16 +349,22 @@ records of runs (doc/records.rst), cited by section number and title.
        slicer were still checked down to VDD - 1.05 V at ss_cold: the
        follower error is 0.02 mV fast and 0.20 mV sensitive, and the slicer
        trip points hold (avg_dc, slicer_dc).
-     - avg_dc and slicer_dc print the figures at VDD - 1.05 V.
+     - avg_dc and slicer_dc print the figures at VDD - 1.05 V. The strong
+       and offset packets at ss_cold (bbp at rest 0.954 V with +20 mV at
+       the detector outputs) decode (``make acquire-strong``, records of
+       runs, section 11).
    * - 31
      - 100 noisy bits cannot tell 1e-3 from 3e-3, and an idle rate below
        1/s needs seconds of transient.
      - blocks a row
      - The comparison is made at 2 to 10 % predicted BER over 200 bits or
-       more against a Poisson interval. The idle rate at a lowered trip is
-       not yet run.
-     - ``make noisy-packets`` (records of runs, section 10). The idle rate
-       is listed in signoff/pending (idle_rate).
+       more against a Poisson interval. The idle rate is compared at a
+       trip lowered by a bench current into the averager until the model
+       gives about 10^3 edges a second, and the model extrapolates to the
+       designed trip.
+     - ``make noisy-packets`` (records of runs, section 10) and ``make
+       idle-rate`` (section 12). The model bench prints idle_rate_fast_hz
+       and idle_rate_sens_hz at every corner (signoff run).
    * - 32
      - A drawn ook_wake beside a deck that includes the schematic top would
        define it twice, and no check sees common-centroid matching.
@@ -400,9 +418,12 @@ records of runs (doc/records.rst), cited by section number and title.
        mismatch samples rests above a sensitive-range trip of 1.8 mV, so
        CHIP idles high.
      - degrades margin
-     - Not yet fixed. It is taken with the idle channel under mismatch
-       (row 24).
-     - Listed in signoff/pending (idle_mismatch).
+     - Not fixed. It needs the averager and the slicer to cancel their
+       offsets together, a change of topology (design failures, note 43).
+       A sample that rests high makes one edge and still decodes packets.
+     - Stretch rows idle_rest_low_fast and idle_rest_low_sens print the
+       shares (4 and 8 of 30 samples at tt, signoff run); listed in
+       signoff/pending (idle_rest_high).
    * - 39
      - With the common mode removed the fast-range decision noise was
        1.50 mV at ss_cold on the schematic, over its 1.40 mV budget.
@@ -420,9 +441,12 @@ records of runs (doc/records.rst), cited by section number and title.
      - A RANGE change steps thr by 14 to 28 mV through the averager's fold
        node, settling in 3.4 to 3.8 ms.
      - degrades margin
-     - Not fixed; the datasheet states it (design failures, note 34).
-     - packet_sens at tt decodes at 20 mV with the quick start (signoff
-       run); the start near the sensitivity is taken with acquisition.
+     - Not fixed; the datasheet states it (design failures, note 34). The
+       quick start now sends the preamble 2.5 ms after RANGE falls, because
+       0.5 ms lost the packet at 6.32 mV (note 46).
+     - packet_sens runs the quick start at tt (signoff run); ``make
+       acquire-sens`` runs both sensitive starts at 6.32 mV at tt and at
+       20 mV at ss_cold and ff_hot (records of runs, section 11).
    * - 42
      - The first cut of the new slicer kicked its inputs by up to 6 mV and
        left its first inverter at mid-rail.
@@ -450,3 +474,146 @@ records of runs (doc/records.rst), cited by section number and title.
      - blocks a row
      - Levels kept as strings (design failures, note 42).
      - model bench at every corner (signoff run).
+   * - 46
+     - CHIP went high for 42 to 50 us in the first 110 us after EN at
+       every corner. bbp still sat at VDD while the averager's bias
+       arrived, and its Miller node carried thr 20 to 55 mV below bbp.
+     - degrades margin
+     - The bias block holds the slicer's output low (SLOFF) until the
+       bb_amp tail carries a third of its final current, about 0.2 ms
+       after EN (design failures, note 47). The change was reviewed first
+       by one reviewer with only the specification and the plan (rows 47
+       to 60).
+     - Row warmup_edges_fast on packet_fast at every corner (signoff run);
+       bias_op prints release_us and tail_share_at_release_pct.
+   * - 47
+     - Review of the slicer hold: a single inverter on the ready node
+       would give the wrong polarity and leave the slicer off for good.
+     - blocks a row
+     - SLOFF is the ready node itself, high while the tail is not up, and
+       drives the slicer's HOLD input directly.
+     - packet_fast and packet_sens decode (signoff run).
+   * - 48
+     - Review: the disable signal is undriven while EN is low and while
+       the bias lines rise.
+     - degrades margin
+     - A PMOS gated by ON holds SLOFF at VDD while EN is low. After EN the
+       node keeps that level on its capacitance until the pull-up copy has
+       bias; the sensor is off until NTAIL rises, which comes after pbias.
+     - bias_op prints sloff_off_v (VDD) and the release time;
+       warmup_edges_fast (signoff run).
+   * - 49
+     - Review: a trip at a sixth of the tail current leaves little margin
+       between thr and bbp at release.
+     - degrades margin
+     - The sensor copies one tail unit with its share of the source
+       resistor, and the pull-up is a third of a unit, so the trip is a
+       fixed third of the tail current.
+     - bias_op prints tail_share_at_release_pct (33 % at ss_cold and tt).
+   * - 50
+     - Review: a short EN-low pulse could find NTAIL still charged, so the
+       sensor reads ready at once while the averager restarts.
+     - degrades margin
+     - Not needed: NTAIL is already emptied by an ONB switch when EN falls
+       (design failures, note 32), so every EN rise is a cold start and
+       the sensor draws nothing while EN is low.
+     - seq_en_drop (``make seq-en-drop``, not run again on this circuit).
+   * - 51
+     - Review: the slicer released with its branches starting could glitch
+       SOUT.
+     - degrades margin
+     - Found in simulation as a 0.2 us pulse at release. The slicer now
+       has a HOLD input that only pulls OUT low; ONB still stops its
+       branches, so the comparator has settled when OUT is let go.
+     - warmup_edges_fast at every corner (signoff run); idle_mismatch
+       samples count edges from 1.0 ms only.
+   * - 52
+     - Review: the CHIP pulse at a RANGE fall (the bank switches kick bbp
+       by about 23 mV) is not addressed.
+     - degrades margin
+     - Not fixed. The pulse falls inside the quick start's warm-up, before
+       the preamble (design failures, note 48).
+     - packet_sens prints warmup_edges (2 at tt, signoff run); listed in
+       signoff/pending (range_pulse).
+   * - 53
+     - Review: if the sensor never trips, CHIP stays low for good.
+     - minor
+     - The pull-up comes from pbias, which does not follow RANGE; the trip
+       is a current ratio of three.
+     - bias_op prints sloff_sens_v and sloff_fast_v (about 0.06 V at every
+       corner).
+   * - 54
+     - Review: the ready node floats until the pull-up copy has bias and
+       could droop with leakage at ff_hot.
+     - minor
+     - The sensor is off until NTAIL rises, and its drain is a single
+       small unit.
+     - warmup_edges_fast at ff_hot (signoff run).
+   * - 55
+     - Review: the sensor loads the 5 Mohm NTAIL line and routing it
+       across the top cell exposes it to CHIP edges.
+     - minor
+     - The sensor sits in the bias block at the end of the line and adds
+       16 um2 of gate. Routing is taken with the macro.
+     - noise_split (bias_tail_share rows, signoff run); the macro layout,
+       not yet drawn.
+   * - 56
+     - Review: the direct sensitive start is not shown.
+     - degrades margin
+     - Run as a recorded start.
+     - ``make acquire-sens`` (packet_sens_direct prints warmup_edges,
+       records of runs, section 11).
+   * - 57
+     - Review: the release time is tied to the NTAIL filter, so a longer
+       filter would approach the warm-up.
+     - degrades margin
+     - The release is printed beside the start of the tail current.
+     - bias_op prints release_us (175 to 192 us at tt and ss_cold) against
+       the 1.0 ms warm-up.
+   * - 58
+     - Review: no row checks what the hold fixes.
+     - degrades margin
+     - The decoder counts CHIP edges before the preamble.
+     - Row warmup_edges_fast (signoff run).
+   * - 59
+     - Review: benches that read CHIP early, the idd window and the
+       planted faults could be disturbed.
+     - minor
+     - The idd window starts 0.4 ms after EN, after the release. The ISL
+       fault patch was regenerated on the new bias block and the other two
+       are unchanged.
+     - idd and the faults check (signoff run).
+   * - 60
+     - Review: the plan's statement that CHIP stays low during the warm-up
+       did not hold, and the ports must be documented.
+     - minor
+     - The datasheet gives SLOFF and the slicer's HOLD input in its block
+       description.
+     - Datasheet, section 1.
+   * - 61
+     - The model's Rice rate for the fast range is several times the
+       transistors' edge count at a lowered trip: the decision crosses the
+       trip, but the slicer answers only a few of the microsecond
+       excursions.
+     - degrades margin
+     - The model also gives the rate with the slicer's fitted pole ahead
+       of the trip, which agrees with the transistors. The datasheet gives
+       both.
+     - ``make idle-rate`` (records of runs, section 12).
+   * - 62
+     - At the designed trip the fast-range idle rate is tens to hundreds
+       of edges a second, so the idle rows that allow no edge in 2 ms pass
+       with a seeded noise but are statistical.
+     - minor
+     - The rate is a datasheet figure beside the sensitivity, as the plan
+       asks.
+     - idle rows (signoff run); model bench idle_rate figures; ``make
+       idle-rate``.
+   * - 63
+     - The noisy benches hold their injected noise 2 us a sample, which
+       takes about a third off the rms bandwidth of the fast-range
+       decision noise.
+     - degrades margin
+     - Not changed in the packet benches; the idle-rate bench holds 1 us.
+       It may bear on the fast-range model comparison.
+     - Listed in signoff/pending (model_noisy).

@@ -477,3 +477,105 @@ trip levels and the half-supply level from vectors of the ramp's plot
 after a new transient had opened its own plot, so its measure could not
 be evaluated and the model bench stopped (model, tt). The levels are now
 kept as strings before each step.
+
+43. CHIP resting high in mismatch samples
+-----------------------------------------
+
+With mismatch and no noise, 3 of 30 samples at tt rest with CHIP high in
+the fast range and 8 of 30 in the sensitive range, after one upward edge
+each (idle_mismatch, tt, 30 samples). At ss_cold and ff_hot one of ten
+samples rests high in the sensitive range and none in the fast range
+(``make idle-mismatch``). No sample chatters, because the hysteresis is now a
+fraction of ISL into matched resistors (sigma 0.17 mV over 30 samples,
+offset bench). The cause is the residual offset: thr - bbp at rest has a
+sigma of 1.85 mV from the averager, and the upward trip point relative to
+bbp a sigma of 2.6 mV once the slicer is added (offset bench, tt), against
+designed trips of 4.2 mV fast and 1.6 mV sensitive above the rest level.
+Larger trips would break the trip rows over the decision noise and the
+sensitivity budgets. Smaller offsets need the averager and the slicer to
+cancel their offsets together, a change of topology that was not made. A
+sample that rests high still decodes packets, because thr rises in the
+first mark. The shares are printed by the stretch rows idle_rest_low_fast
+and idle_rest_low_sens, and the case is listed in signoff/pending.
+
+44. First mark on the limit at ss_cold
+--------------------------------------
+
+With the first-mark figure added to the decoder, the fast packet at 20 mV
+ended its first preamble mark 0.2496 chip after its ideal edge at ss_cold,
+against a limit of 0.25, and one of five mismatch samples missed at 0.278
+(packet_fast, ``make fast-mismatch``). thr rose by only 2.6 mV in that
+first chip against a bbp step of 97 mV, so bbp had to fall almost to its
+space level. Beyond its single time constant of 100 us, the averager's mirror
+poles near 16.5 kHz delay its answer by most of a chip. The fast IAVG was
+raised from 100 nA to 150 nA, which gives 0.21 chip at ss_cold and 0.15 to
+0.23 over the same five samples. 200 nA gave 0.165 chip but put the fast
+decision noise at 1396 uV against its 1400 uV budget at ss_cold (1382 uV at
+150 nA, noise_split), because the averager's peaking moves into the
+passband.
+
+45. Late first mark with strong inputs
+--------------------------------------
+
+At 300 mV and 1 V, with +20 mV or -20 mV at the detector outputs, the first
+preamble mark ends 0.37 to 0.54 chip late at ss_cold and 0.25 to 0.32 chip
+late at ff_hot, although every packet decodes (records of runs, section
+11). bbp reaches VDD in the mark, 640 mV above its space level at ss_cold,
+while the averager, slew-limited beyond its linear range, lifts thr by only
+about 20 mV. When the mark ends, bbp falls back with the baseband time
+constant of about 5 us and meets thr about 15 us later. Three attempts
+were recorded, each on packet_fast_offset at ss_cold with 1 V and +20 mV,
+against 0.54 chip. A behavioural clamp of bbp at 150 mV and at 250 mV above
+thr made it worse (0.76 and 0.63 chip), because the range bank between bbp
+and bbn carries the excursion and the common mode of bb_amp pushes bbp back
+up after the mark. A behavioural attack current of up to 100 nA out of the
+averager's Miller node while bbp exceeded thr by more than 100 mV gave 0.30
+chip, and raising the fast IAVG to 200 nA gave 0.34 chip (each attempt on
+the circuits before note 44, the clamps and the attack current as B-sources
+in a copy of the run's deck). Meeting a quarter
+chip needs the threshold to acquire a saturated mark within the chip, or the
+baseband swing limited against its own rest level, which the detector
+offset moves by 300 mV. Both change the topology, and neither was made. The
+case stays listed in signoff/pending.
+
+46. Quick sensitive start lost near the sensitivity
+---------------------------------------------------
+
+With the preamble 0.5 ms after RANGE falls (1.5 ms after EN), the
+sensitive packet at 6.32 mV, 1 dB above the model's sensitivity, lost its
+first two preamble marks at tt (packet_sens, ``make acquire-sens``). The
+RANGE change lifts thr by about 31 mV within 0.2 ms (design failures, note
+34), and at the preamble thr was still 24 mV above bbp against a bbp step
+of 7 mV. The packet decoded at 20 mV, which is why the signoff run had not
+shown it. With the preamble 1.5 ms after RANGE falls it still failed (thr
+6.9 mV above bbp), and with 2.5 ms it decoded with thr 2.1 mV above bbp. The
+quick start is now the preamble 2.5 ms after RANGE falls, 3.5 ms after EN,
+and packet_sens runs it.
+
+47. CHIP pulse after EN
+-----------------------
+
+CHIP went high for 42 to 50 us, 35 to 61 us after EN, at every corner and in
+every packet run, ahead of the preamble (packet_fast, ``make acquisition``).
+bbp sits at VDD until the filtered NTAIL line turns the bb_amp tail on,
+about 0.1 ms after EN. Before that the averager's own bias arrives through
+the PMOS gate line, its Miller node dips by about 24 mV while the output
+pull-up is still weak, and the Miller capacitor carries the dip onto thr,
+which fell 20 to 55 mV below bbp. The bias block now holds the slicer's
+output low (SLOFF) until a copy of one tail unit carries more than a third
+of a unit's current, 175 to 192 us after EN (bias_op, tt and ss_cold). The
+first cut released the slicer's branches and its output together, and left
+a 0.2 us pulse at the release at every corner. The slicer now keeps ONB for
+its branches and takes SLOFF on a separate HOLD input that only pulls its
+output low.
+
+48. CHIP pulse at a RANGE fall
+------------------------------
+
+When RANGE falls, the bank switches of bb_amp kick bbp up by about 23 mV
+for a few microseconds, and CHIP pulses for about 10 us (packet_sens, tt,
+1.02 ms). The pulse falls inside the quick start's warm-up, 2.5 ms before
+the preamble, and is counted by the decoder as warm-up edges. It is not
+fixed. Dummy switches that make the kick common to bbp and bbn, or a short
+hold of the slicer's output at RANGE edges, would remove it. It is listed
+in signoff/pending.

@@ -84,14 +84,65 @@ rail.
 2. Idle channel with mismatch
 -----------------------------
 
-``make idle-mismatch`` runs the idle bench at tt with five mismatch
-samples, noise injected to match .noise in each range, counting from 8 ms
-after RANGE falls in the sensitive range. All five samples gave no CHIP
-edge and CHIP low throughout in both ranges, with bbp - thr at rest between
--1.3 and 1.5 mV in the fast range and thr 1.7 to 4.4 mV above bbp in the
-sensitive range. With counting from 6 ms one sample still drifted by
-0.72 mV across the window and stopped on the bench's settling check
-(design failures, note 24).
+``make idle-mismatch`` runs idle_mismatch, the channel with no carrier and
+no noise, over 10 mismatch samples at ss_cold and at ff_hot. The fast range
+is counted from 1.0 to 3.0 ms after EN, the sensitive range after the quick
+start from 1.5 to 11.0 ms after EN. The signoff run takes the same bench
+over 30 samples at tt (rows idle_mismatch_fast and idle_mismatch_sens). The
+runs were made on 2026-12-25 on the present circuits. The next table gives
+the largest number of CHIP edges in a sample, the number of samples that
+rest with CHIP high, and the range of thr - bbp at the end of the window.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Samples
+     - Range
+     - Most edges
+     - Resting high
+     - thr - bbp at rest (mV)
+   * - tt
+     - 30
+     - fast
+     - 1
+     - 4
+     - -3.52 to 4.60
+   * - tt
+     - 30
+     - sensitive
+     - 1
+     - 8
+     - -3.38 to 4.80
+   * - ss_cold
+     - 10
+     - fast
+     - 0
+     - 0
+     - -2.36 to 4.62
+   * - ss_cold
+     - 10
+     - sensitive
+     - 1
+     - 1
+     - -2.00 to 4.81
+   * - ff_hot
+     - 10
+     - fast
+     - 0
+     - 0
+     - -2.26 to 4.67
+   * - ff_hot
+     - 10
+     - sensitive
+     - 1
+     - 1
+     - -1.88 to 4.98
+
+No sample chatters. Each sample that makes an edge rests with CHIP high
+afterwards, because its offset puts the rest level of bbp - thr above the
+upward trip point (design failures, note 43). The tt row is from a ``signoff
+sim`` of the same bench (idle_mismatch, tt, 30 samples).
 
 3. Fast packets with a detector offset and strong fast packets
 --------------------------------------------------------------

@@ -220,14 +220,14 @@ xmyxu7  X     YA    YXMID VSS  sky130_fd_pr__nfet_01v8_lvt w=5 l=2 nf=1 ad=1.45 
 * output stage
 * ----------------------------------------------------------------------------
 * Common-source NMOS on X with a PMOS source of 4 IAVO (200 nA) in both
-* ranges. With INP at VDD the source goes into triode and X turns the NMOS
+* ranges, 1.3 times the fast IAVG. With INP at VDD the source goes into triode and X turns the NMOS
 * down, so OUT reaches the rail with the loop gain intact. A stage current
 * that followed IAVG moved X by about 80 mV at a range change, and the
 * Miller capacitor carried that step onto thr. The NMOS matches the fold
 * diode in density in the fast range, so X rests at the YA level there and
 * about 100 mV above it in the sensitive range, where the stacked mirrors
-* leave about 0.2 mV of offset, thr above bbp. Below 2 IAVG the Miller zero
-* came too close to the crossing.
+* leave about 0.2 mV of offset, thr above bbp. A stage current well under
+* IAVG brings the Miller zero too close to the crossing.
 xmno0  OUT   X     VSS   VSS  sky130_fd_pr__nfet_01v8 w=5 l=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xmno1  OUT   X     VSS   VSS  sky130_fd_pr__nfet_01v8 w=5 l=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xmno2  OUT   X     VSS   VSS  sky130_fd_pr__nfet_01v8 w=5 l=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58

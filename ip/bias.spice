@@ -2,7 +2,7 @@
 * bias.spice  reference mirror with range and enable switching
 * ----------------------------------------------------------------------------
 
-.subckt bias VDD VSS IBIAS ON ONB FAST FASTB VCAS IDET NTAIL IAVG IAVO ISL
+.subckt bias VDD VSS IBIAS ON ONB FAST FASTB VCAS IDET NTAIL IAVG IAVO ISL SLOFF
 
 * ---------------------------------------------------------------- reference
 * Four units give the 1:4 mirror. The diode stays on IBIAS in every state, so
@@ -76,6 +76,26 @@ xcft3    VSS     NTAIL   VSS     VSS  sky130_fd_pr__nfet_01v8  w=20   l=20   nf=
 xcft4    VSS     NTAIL   VSS     VSS  sky130_fd_pr__nfet_01v8  w=20   l=20   nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xcft5    VSS     NTAIL   VSS     VSS  sky130_fd_pr__nfet_01v8  w=20   l=20   nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
+* ---------------------------------------------------------------- slicer hold
+* SLOFF holds the slicer's output low until the bb_amp tail is up. Until
+* then bbp sits at VDD, and as the averager's own bias arrives its Miller
+* node dips and carries thr 20 to 55 mV below bbp, which the slicer read as
+* a mark.
+* The sensor copies one tail unit (its share of the 150 kohm is 600 kohm)
+* and three stacked units pull up about a third of a unit's current, so
+* SLOFF falls once the tail carries a third of its final current, about
+* 0.2 ms after EN. pbias does not follow RANGE, so neither does the trip.
+* xsp5 holds SLOFF high while EN is low and the pull-up has no bias.
+xmrs     SLOFF   NTAIL   rrs1    VSS  sky130_fd_pr__nfet_01v8  w=2    l=8    nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xrrs0    rrs1    rrs2    VSS  sky130_fd_pr__res_high_po w=0.35 l=161.5
+xrrs1    rrs2    rrs3    VSS  sky130_fd_pr__res_high_po w=0.35 l=161.5
+xrrs2    rrs3    rrs4    VSS  sky130_fd_pr__res_high_po w=0.35 l=161.5
+xrrs3    rrs4    VSS     VSS  sky130_fd_pr__res_high_po w=0.35 l=161.5
+xmpr1    mpr_1   pbias   VDD     VDD  sky130_fd_pr__pfet_01v8  w=2    l=4    nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmpr2    mpr_2   pbias   mpr_1   VDD  sky130_fd_pr__pfet_01v8  w=2    l=4    nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmpr3    SLOFF   pbias   mpr_2   VDD  sky130_fd_pr__pfet_01v8  w=2    l=4    nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsp5     SLOFF   ON      VDD     VDD  sky130_fd_pr__pfet_01v8  w=0.42 l=0.5  nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+
 * ---------------------------------------------------------------- ISL
 * 0.125 uA in both ranges from two units in series, and 0.25 uA more in the
 * fast range. The slicer's trip points are fractions of ISL times a
@@ -89,9 +109,12 @@ xmp3     slfast  pbias   VDD     VDD  sky130_fd_pr__pfet_01v8  w=2    l=4    nf=
 xsp2     ISL     FASTB   slfast  VDD  sky130_fd_pr__pfet_01v8  w=1    l=1    nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * ---------------------------------------------------------------- IAVG
-* 10 nA sensitive from 25 units in series and 100 nA fast from two stacks of
-* five. Stacks of the one unit set both currents, so the 10:1 ratio holds
-* across the corners.
+* 10 nA sensitive from 25 units in series and 150 nA fast from three stacks
+* of five. Stacks of the one unit set both currents, so the 15:1 ratio holds
+* across the corners. At 100 nA the fast averager, slowed further by its
+* mirror poles, rose too little in the first preamble mark, which then ended
+* a quarter chip late at ss_cold. 200 nA left the fast decision noise at its
+* budget, because the averager's peaking then reaches the passband.
 xmpas1   mpas_1  pbias   VDD     VDD  sky130_fd_pr__pfet_01v8  w=2    l=4    nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmpas2   mpas_2  pbias   mpas_1  VDD  sky130_fd_pr__pfet_01v8  w=2    l=4    nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmpas3   mpas_3  pbias   mpas_2  VDD  sky130_fd_pr__pfet_01v8  w=2    l=4    nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -128,6 +151,12 @@ xmpag2   mpag_2  pbias   mpag_1  VDD  sky130_fd_pr__pfet_01v8  w=2    l=4    nf=
 xmpag3   mpag_3  pbias   mpag_2  VDD  sky130_fd_pr__pfet_01v8  w=2    l=4    nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmpag4   mpag_4  pbias   mpag_3  VDD  sky130_fd_pr__pfet_01v8  w=2    l=4    nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmpag5   avfast  pbias   mpag_4  VDD  sky130_fd_pr__pfet_01v8  w=2    l=4    nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+xmpah1   mpah_1  pbias   VDD     VDD  sky130_fd_pr__pfet_01v8  w=2    l=4    nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmpah2   mpah_2  pbias   mpah_1  VDD  sky130_fd_pr__pfet_01v8  w=2    l=4    nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmpah3   mpah_3  pbias   mpah_2  VDD  sky130_fd_pr__pfet_01v8  w=2    l=4    nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmpah4   mpah_4  pbias   mpah_3  VDD  sky130_fd_pr__pfet_01v8  w=2    l=4    nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmpah5   avfast  pbias   mpah_4  VDD  sky130_fd_pr__pfet_01v8  w=2    l=4    nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * IAVG range switches
 xsp3     IAVG    FAST    avsens  VDD  sky130_fd_pr__pfet_01v8  w=1    l=1    nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58

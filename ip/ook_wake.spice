@@ -8,10 +8,10 @@
 xdet   VDD VSS IFP IFN DP DN IDET VCAS                  sq_det
 xbb    VDD VSS DP DN BBP BBN NTAIL FAST FASTB           bb_amp
 xavg   VDD VSS BBP THR THR IAVG IAVO ON ONB             avg_ota
-xslc   VDD VSS BBP THR SOUT ISL ONB                     slicer
+xslc   VDD VSS BBP THR SOUT ISL ONB SLOFF               slicer
 
 * bias and control
-xbias  VDD VSS IBIAS ON ONB FAST FASTB VCAS IDET NTAIL IAVG IAVO ISL  bias
+xbias  VDD VSS IBIAS ON ONB FAST FASTB VCAS IDET NTAIL IAVG IAVO ISL SLOFF  bias
 xctrl  VDD VSS EN RANGE SOUT CHIP ON ONB FAST FASTB     ook_ctrl
 
 * wire-load estimates between blocks
@@ -27,6 +27,7 @@ cw_ntail NTAIL VSS 20f
 cw_iavg  IAVG  VSS 20f
 cw_iavo  IAVO  VSS 20f
 cw_isl   ISL   VSS 20f
+cw_sloff SLOFF VSS 15f
 cw_on    ON    VSS 15f
 cw_onb   ONB   VSS 15f
 cw_fast  FAST  VSS 15f

@@ -2,7 +2,7 @@
 * slicer.spice  comparator with hysteresis and output stage
 * ----------------------------------------------------------------------------
 
-.subckt slicer VDD VSS INP INM OUT ISL ONB
+.subckt slicer VDD VSS INP INM OUT ISL ONB HOLD
 
 * ---------------------------------------------------------------- tail
 * The tail is twice ISL. Long devices keep the ratio at low VDS.
@@ -96,8 +96,11 @@ xm22  OUT          invert       down2        VSS  sky130_fd_pr__nfet_01v8     w=
 xm23  down2        ISL          VSS          VSS  sky130_fd_pr__nfet_01v8     w=4     l=4   nf=1 ad=1.16  as=1.16  pd=8.58  ps=8.58
 
 * ---------------------------------------------------------------- disable
-* ONB shorts the ISL diode, which stops every branch, and holds OUT low.
+* ONB shorts the ISL diode, which stops every branch. HOLD holds OUT low,
+* with ONB and after it until the bias block sees the bb_amp tail up, so the
+* comparator has settled when OUT is let go. Releasing both together left a
+* 0.2 us pulse on OUT as the branches started.
 xm12  ISL          ONB          VSS          VSS  sky130_fd_pr__nfet_01v8     w=0.42  l=0.5 nf=1 ad=0.122 as=0.122 pd=1.42  ps=1.42
-xm13  OUT          ONB          VSS          VSS  sky130_fd_pr__nfet_01v8     w=0.42  l=0.5 nf=1 ad=0.122 as=0.122 pd=1.42  ps=1.42
+xm13  OUT          HOLD         VSS          VSS  sky130_fd_pr__nfet_01v8     w=0.42  l=0.5 nf=1 ad=0.122 as=0.122 pd=1.42  ps=1.42
 
 .ends slicer

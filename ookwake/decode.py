@@ -8,7 +8,10 @@ The preamble is six alternating bits starting with 1, so its first chip is
 a mark. Chip timing is recovered from the preamble edges; each chip is then
 read over the middle half of its slot. Short pulses that the chip reading
 lets through are counted as glitches, from the first preamble chip to the
-end of the last data bit.
+end of the last data bit. The end of the first preamble mark is also given
+against its ideal edge, because a strong mark that ends late shows there
+before it shows as a bit error. CHIP edges before the preamble, in the
+warm-up, are counted apart.
 """
 
 import argparse
@@ -30,6 +33,25 @@ def edges_of(time, level):
     high = level > 0.5
     crossing = np.nonzero(high[1:] != high[:-1])[0]
     return time[crossing + 1]
+
+
+def falling_edges_of(time, level):
+    high = level > 0.5
+    crossing = np.nonzero(high[:-1] & ~high[1:])[0]
+    return time[crossing + 1]
+
+
+def first_mark_end(time, level, start, chip, delay):
+    """First falling edge after the preamble start, against its ideal time, in chips.
+
+    The ideal edge is one chip after the start, delayed by the recovered
+    latency. None when CHIP never falls after the start.
+    """
+    falling = falling_edges_of(time, level)
+    falling = falling[falling > start]
+    if not len(falling):
+        return None
+    return float((falling[0] - start - chip - delay) / chip)
 
 
 def latency(time, level, start, chip):
@@ -95,12 +117,14 @@ def decode(time, volts, vdd, start, chip, bits):
     report = {"preamble_ok": 0, "latency_us": float("nan")}
     if time[0] > start or time[-1] < start + chip:
         raise waveform.WaveformError("the record does not cover the start of the preamble")
+    report["warmup_edges"] = int(np.count_nonzero(edges_of(time, level) < start - chip / 4))
     delay = latency(time, level, start, chip)
     if delay is None:
         return len(bits), report
     report["latency_us"] = delay * 1e6
     chips = 2 * (len(PREAMBLE) + len(bits))
     report["glitches"] = glitches(time, level, start + delay, chip, chips)
+    report["first_mark_chips"] = first_mark_end(time, level, start, chip, delay)
     shares = chip_values(time, level, start + delay, chip, chips)
     if not shares[0] > 0.5:
         return len(bits), report
@@ -142,10 +166,13 @@ def main(argv=None):
         return 2
     print(f"bit_errors = {errors}")
     print(f"preamble_ok = {report['preamble_ok']}")
+    print(f"warmup_edges = {report['warmup_edges']}")
     if np.isfinite(report["latency_us"]):
         print(f"latency_us = {report['latency_us']:.4g}")
     if "glitches" in report:
         print(f"glitches = {report['glitches']}")
+    if report.get("first_mark_chips") is not None:
+        print(f"first_mark_chips = {report['first_mark_chips']:.4f}")
     return 0
 
 

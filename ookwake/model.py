@@ -154,6 +154,33 @@ class Range:
         """Transfer from a white source at dp - dn to bbp - thr, unity in band."""
         return self.baseband(frequency) * (1 - self.averager(frequency))
 
+    def decision_spectrum(self, frequency, slicer=False):
+        """One-sided noise power density of bbp - thr in V^2/Hz.
+
+        With slicer set, the slicer's own pole is included, as the packet
+        runs include it ahead of the hysteresis.
+        """
+        frequency = np.asarray(frequency, dtype=float)
+        power = self.noise_density**2 * np.abs(self.noise_shape(frequency)) ** 2
+        if slicer:
+            power = power / (1 + (2 * np.pi * frequency * self.slicer_tau) ** 2)
+        return power
+
+    def decision_noise(self, slicer=False):
+        """sigma and rms bandwidth f_n of bbp - thr over the .noise sweep."""
+        frequency = noise_sweep()
+        return noise_moments(frequency, self.decision_spectrum(frequency, slicer))
+
+    @property
+    def idle_trip(self):
+        """Upward trip above the rest mean of bbp - thr, which is -averager_offset."""
+        return self.trip_up + self.averager_offset
+
+    def idle_rate(self, trip=None, slicer=False):
+        """Upward crossings a second of `trip` above the rest mean, with no carrier."""
+        sigma, bandwidth = self.decision_noise(slicer)
+        return rice_rate(self.idle_trip if trip is None else trip, sigma, bandwidth)
+
 
 @dataclass(frozen=True)
 class Channel:
@@ -293,6 +320,57 @@ def equivalent_density(frequency, density, shape):
     power = np.trapezoid(density**2, frequency)
     bandwidth = np.trapezoid(np.abs(shape) ** 2, frequency)
     return float(np.sqrt(power / bandwidth)), float(np.sqrt(power))
+
+
+# ----------------------------------------------------------------------------
+# idle chip rate
+# ----------------------------------------------------------------------------
+
+# the model bench's .noise sweep
+NOISE_BAND_HZ = (1.0, 10e6)
+NOISE_POINTS_PER_DECADE = 20
+
+
+def noise_sweep():
+    low, high = NOISE_BAND_HZ
+    points = round(NOISE_POINTS_PER_DECADE * np.log10(high / low))
+    return low * 10 ** (np.arange(points + 1) / NOISE_POINTS_PER_DECADE)
+
+
+def noise_moments(frequency, power):
+    """sigma and rms bandwidth f_n of a one-sided power spectrum S(f).
+
+    sigma^2 = integral of S, and f_n^2 = integral of f^2 S over sigma^2.
+    """
+    frequency = np.asarray(frequency, dtype=float)
+    power = np.asarray(power, dtype=float)
+    if len(frequency) < 2 or frequency.shape != power.shape:
+        raise ValueError("the noise spectrum needs matching frequency and power columns")
+    if not (np.all(np.isfinite(power)) and np.all(power >= 0)):
+        raise ValueError("the noise spectrum holds a negative or NaN power")
+    if np.any(np.diff(frequency) <= 0):
+        raise ValueError("the noise frequency axis is not increasing")
+    variance = np.trapezoid(power, frequency)
+    if not variance > 0:
+        raise ValueError("the noise spectrum holds no power")
+    return float(np.sqrt(variance)), float(np.sqrt(np.trapezoid(frequency**2 * power, frequency) / variance))
+
+
+def rice_rate(trip, sigma, bandwidth):
+    """Upward crossings a second of a level `trip` above the mean of gaussian noise.
+
+    rate = f_n exp(-T^2 / (2 sigma^2)) (Rice), with f_n the rms bandwidth.
+    """
+    if not (sigma > 0 and bandwidth > 0):
+        raise ValueError(f"Rice's formula needs a positive sigma and bandwidth, not {sigma:g} and {bandwidth:g}")
+    return float(bandwidth * np.exp(-trip**2 / (2 * sigma**2)))
+
+
+def rice_trip(rate, sigma, bandwidth):
+    """The level above the mean that gaussian noise crosses upward `rate` times a second."""
+    if not (sigma > 0 and 0 < rate < bandwidth):
+        raise ValueError(f"no level is crossed {rate:g} times a second with an rms bandwidth of {bandwidth:g} Hz")
+    return float(sigma * np.sqrt(2 * np.log(bandwidth / rate)))
 
 
 # ----------------------------------------------------------------------------

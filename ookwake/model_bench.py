@@ -323,6 +323,13 @@ def measure(root, folder, header, netlist, printed):
         printed[f"hyst_over_step_{tag}"] = this.hysteresis / channel.step_bbp(IF_AMPLITUDE, tag)
         # the rest level of bbp - thr is minus the averager offset
         printed[f"trip_sigma_{tag}"] = (this.trip_up + this.averager_offset) / baseband[tag]["noise_rms"]
+        printed[f"noise_bw_{tag}_khz"] = this.decision_noise()[1] * 1e-3
+        printed[f"idle_rate_{tag}_hz"] = this.idle_rate()
+        printed[f"idle_rate_slicer_{tag}_hz"] = this.idle_rate(slicer=True)
+        # The .noise table itself has a floor above 1 MHz, which carries about
+        # 1 % of the power but sets its rms bandwidth, so it is printed apart.
+        table = baseband[tag]["noise"]
+        printed[f"noise_bw_table_{tag}_khz"] = model.noise_moments(table[:, 0], table[:, 1] ** 2)[1] * 1e-3
 
     gc_model = channel.conversion_gain(IF_AMPLITUDE)
     step_model = channel.step_bbp(IF_AMPLITUDE, "fast")

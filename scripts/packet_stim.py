@@ -30,7 +30,7 @@ NOISY_SENS_DATA = random_data(50, seed=2)
 PACKETS = {
     # name: (preamble starts in s, chip time in s, data bits)
     "packet_fast":        ([1.02e-3], 25e-6, DATA),
-    "packet_sens":        ([1.52e-3], 250e-6, DATA),
+    "packet_sens":        ([3.52e-3], 250e-6, DATA),
     "packet_sens_direct": ([6.02e-3], 250e-6, DATA),
     "packet_fast_long":   ([1.02e-3], 25e-6, LONG_DATA),
     "seq_en_drop":        ([1.02e-3, 2.42e-3], 25e-6, DATA),

@@ -125,6 +125,75 @@ def test_pulse_at_a_chip_boundary_is_counted(capsys):
     assert values["glitches"] == 1
 
 
+# end of the first preamble mark
+
+def test_first_mark_on_time_reads_zero(capsys):
+    code, values = run(CASES / "chips_good.txt", capsys)
+    assert code == 0
+    assert values["first_mark_chips"] == pytest.approx(0.0, abs=0.02)
+
+
+def test_late_first_mark_is_measured(capsys):
+    code, values = run(CASES / "chips_first_mark_late.txt", capsys)
+    assert code == 0
+    assert values["first_mark_chips"] == pytest.approx(0.4, abs=0.02)
+    assert values["bit_errors"] == 0
+    assert values["preamble_ok"] == 1
+    assert values["latency_us"] == pytest.approx(7.5, abs=0.3)
+    assert values["glitches"] == 1
+
+
+@pytest.mark.parametrize("delay_us", [0.0, 12.0, 20.0])
+def test_first_mark_follows_the_latency(tmp_path, capsys, delay_us):
+    path = write_stream(tmp_path, PREAMBLE + DATA, delay_us)
+    code, values = run(path, capsys)
+    assert values["first_mark_chips"] == pytest.approx(0.0, abs=0.02)
+
+
+def test_first_mark_ending_early_is_negative(tmp_path, capsys):
+    path = write_stream(tmp_path, PREAMBLE + DATA, 3.0)
+    rows = [line.split() for line in path.read_text().splitlines()]
+    first_fall = next(index for index in range(1, len(rows))
+                      if float(rows[index][1]) < float(rows[index - 1][1]))
+    for index in (first_fall - 1, first_fall):
+        rows[index][0] = f"{float(rows[index][0]) - 5e-6:.9e}"
+    path.write_text("".join(f"{time} {volts}\n" for time, volts in rows))
+    code, values = run(path, capsys)
+    assert values["first_mark_chips"] == pytest.approx(-0.2, abs=0.02)
+
+
+def test_no_falling_edge_leaves_the_figure_out(tmp_path, capsys):
+    path = tmp_path / "chip.txt"
+    path.write_text("0 0\n1e-3 0\n")
+    code, values = run(path, capsys)
+    assert code == 0
+    assert "first_mark_chips" not in values
+    assert values["bit_errors"] == 4
+
+
+# warm-up edges
+
+def test_quiet_warm_up_has_no_edges(capsys):
+    code, values = run(CASES / "chips_good.txt", capsys)
+    assert values["warmup_edges"] == 0
+
+
+def test_pulse_in_the_warm_up_gives_two_edges(tmp_path, capsys):
+    path = write_stream(tmp_path, PREAMBLE + DATA, 7.5)
+    rows = path.read_text().splitlines()
+    pulse = ["1.0e-05 0", "1.02e-05 1.8", "5.0e-05 1.8", "5.02e-05 0"]
+    path.write_text("\n".join(rows[:1] + pulse + rows[1:]) + "\n")
+    code, values = run(path, capsys)
+    assert code == 0
+    assert values["warmup_edges"] == 2
+    assert values["bit_errors"] == 0
+
+
+def test_inverted_stream_reads_far_from_zero(capsys):
+    code, values = run(CASES / "chips_inverted.txt", capsys)
+    assert abs(values["first_mark_chips"]) > 0.25
+
+
 # broken inputs
 
 def refused(capsys, argv):

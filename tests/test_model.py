@@ -269,6 +269,61 @@ def test_sensitivity_interpolates_on_log_scales():
 
 
 # ----------------------------------------------------------------------------
+# idle chip rate
+# ----------------------------------------------------------------------------
+
+def test_band_limited_white_noise_has_bandwidth_over_root_three():
+    frequency = np.linspace(0.0, 2e4, 20001)
+    sigma, bandwidth = model.noise_moments(frequency, np.full(frequency.shape, 4e-12))
+    assert sigma == pytest.approx(np.sqrt(4e-12 * 2e4), rel=1e-9)
+    assert bandwidth == pytest.approx(2e4 / np.sqrt(3), rel=1e-6)
+
+
+def test_two_coincident_poles_have_their_pole_as_bandwidth():
+    # integral of S is pi fc / 4 and of f^2 S is pi fc^3 / 4
+    corner = 3e3
+    frequency = np.geomspace(1e-3, 1e4 * corner, 20001)
+    sigma, bandwidth = model.noise_moments(frequency, 1 / (1 + (frequency / corner) ** 2) ** 2)
+    assert sigma == pytest.approx(np.sqrt(np.pi * corner / 4), rel=1e-3)
+    assert bandwidth == pytest.approx(corner, rel=1e-3)
+
+
+def test_rate_at_the_mean_is_the_bandwidth():
+    assert model.rice_rate(0.0, 1e-3, 5e4) == pytest.approx(5e4, rel=1e-12)
+    assert model.rice_rate(2e-3, 1e-3, 5e4) == pytest.approx(5e4 * np.exp(-2), rel=1e-12)
+    assert model.rice_rate(-2e-3, 1e-3, 5e4) == model.rice_rate(2e-3, 1e-3, 5e4)
+    assert model.rice_trip(5e4 * np.exp(-2), 1e-3, 5e4) == pytest.approx(2e-3, rel=1e-9)
+    with pytest.raises(ValueError, match="crossed"):
+        model.rice_trip(6e4, 1e-3, 5e4)
+
+
+def test_garbled_decision_spectrum_fails():
+    frequency = np.logspace(0, 7, 11)
+    with pytest.raises(ValueError, match="NaN"):
+        model.noise_moments(frequency, np.where(frequency > 1e3, np.nan, 1.0))
+    with pytest.raises(ValueError, match="increasing"):
+        model.noise_moments(frequency[::-1], np.ones(11))
+    with pytest.raises(ValueError, match="no power"):
+        model.noise_moments(frequency, np.zeros(11))
+
+
+def test_idle_rate_uses_the_model_noise_and_the_trip_above_the_rest():
+    this = model.Range(1.0, (4e4, 2e5), 1e-4, 0.2e-3, 4e-3, 1e-3, 5e-6, (1.8e3, 1.6e4, 1.6e4), 1.2e-6)
+    frequency = model.noise_sweep()
+    assert (frequency[0], frequency[-1], len(frequency)) == (1.0, pytest.approx(1e7), 141)
+    density, rms = model.equivalent_density(frequency, 5e-6 * np.abs(this.noise_shape(frequency)),
+                                            this.noise_shape(frequency))
+    sigma, bandwidth = this.decision_noise()
+    assert sigma == pytest.approx(rms, rel=1e-9)
+    # the rest of bbp - thr is minus the offset, so the offset adds to the trip
+    assert this.idle_trip == pytest.approx(4.2e-3, rel=1e-12)
+    assert this.idle_rate() == pytest.approx(bandwidth * np.exp(-(4.2e-3 / sigma) ** 2 / 2), rel=1e-9)
+    assert this.idle_rate(3e-3) > this.idle_rate()
+    slow, _ = this.decision_noise(slicer=True)
+    assert slow < sigma and this.decision_noise(slicer=True)[1] < bandwidth
+
+
+# ----------------------------------------------------------------------------
 # bench readers
 # ----------------------------------------------------------------------------
 

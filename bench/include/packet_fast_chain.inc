@@ -2,7 +2,8 @@
 * packet_fast_chain.inc  channel and sources of the fast packets
 * ----------------------------------------------------------------------------
 * EN rises at 20 us with RANGE high and no initial condition. The preamble
-* starts 1 ms later (the fast-range warm-up is 0.75 ms). The deck sets amp.
+* starts 1.0 ms later, the fast-range warm-up of the datasheet. The deck sets
+* amp.
 
 .include ../../ip/ook_wake.spice
 .include ../stim/packet_fast.inc

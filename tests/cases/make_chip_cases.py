@@ -12,18 +12,24 @@ START = 100e-6
 EDGE = 0.2e-6
 
 
-def stream(chips, delay, chip=CHIP, invert=False, pulses=()):
+def stream(chips, delay, chip=CHIP, invert=False, pulses=(), late=0.0):
     """wrdata-style rows (time, volts) of a chip string with given delay.
 
     Each pulse (position in chips, width in seconds) flips the level around
-    that point and must not cover a chip transition.
+    that point and must not cover a chip transition. The first falling edge
+    is moved later by late chips.
     """
     changes = []
     level = 0
+    fallen = False
     for index, value in enumerate(chips):
         value = int(value) ^ invert
         if value != level:
-            changes.append((START + delay + index * chip, value))
+            moment = START + delay + index * chip
+            if not value and not fallen:
+                moment += late * chip
+                fallen = True
+            changes.append((moment, value))
             level = value
     end = START + delay + len(chips) * chip
     for position, width in pulses:
@@ -55,3 +61,4 @@ if __name__ == "__main__":
     write("glitch_data", stream(preamble + data, 0.3 * CHIP, pulses=[(14.5, 1e-6)]))
     write("glitch_preamble", stream(preamble + data, 0.3 * CHIP, pulses=[(6.5, 1e-6)]))
     write("glitch_boundary", stream(preamble + data, 0.3 * CHIP, pulses=[(2.0, 1e-6)]))
+    write("first_mark_late", stream(preamble + data, 0.3 * CHIP, late=0.4))
