@@ -13,7 +13,7 @@ avg_dc follower error over the input range
 vdd    vdd   0     {vdd}
 von    on    0     {vdd}
 vonb   onb   0     0
-iavg   vdd   iavg  {10n+90n*fast}
+iavg   vdd   iavg  {10n+140n*fast}
 iavo   vdd   iavo  50n
 vbbp   bbpsrc 0    {vdd-0.49}
 rbbp   bbpsrc bbp  1meg

@@ -36,7 +36,7 @@ After EN the filtered gate lines take about 0.1 to 0.2 ms to turn the
 bb_amp tail on, and until then bbp sits at VDD. The bias block therefore
 holds the slicer's output low (its SLOFF output into the slicer's HOLD
 input) until a copy of one tail unit carries a third of that unit's final
-current, 175 to 192 us after EN at tt and ss_cold (schematic bias block,
+current, 156 to 192 us after EN over the three corners (schematic bias block,
 bias_op, ``signoff sim``). Without the hold, the averager's start carried
 thr below bbp and CHIP pulsed for about 45 us in every warm-up.
 
@@ -121,8 +121,8 @@ commit, before the decision path was revised, and not again since.
      -
      - extracted: seq_range_to_fast, tt (``make seq-range``, 974f8a6)
    * - Latency from IF chip edge to CHIP edge
-     - 4.9 to 5.6 us (three corners)
-     - 25.5 us (tt)
+     - 4.6 to 5.3 us (three corners)
+     - 25.2 us (tt)
      - extracted: decoder latency of packet_fast and packet_sens (CI run)
    * - Slicer delay, 20 mV overdrive
      - 1.1 to 1.2 us
@@ -138,7 +138,7 @@ commit, before the decision path was revised, and not again since.
      - extracted: packet_fast and packet_sens, rows first_mark_fast and
        first_mark_sens (CI run)
    * - CHIP released after EN
-     - 175 to 192 us (tt, ss_cold)
+     - 156 to 192 us (three corners)
      - the same
      - schematic bias block: bias_op (``signoff sim``)
    * - Averager time constant
@@ -198,13 +198,13 @@ sensitivities below are the model's and carry that caveat.
      - Sensitive range
      - Source
    * - Supply current, bias included (uA)
-     - 7.47
-     - 5.82
-     - extracted, idd, tt (signoff sim)
+     - 7.72
+     - 5.90
+     - extracted, idd, tt (CI run)
    * - Supply current with no carrier, tt, ss_cold, ff_hot (uA)
-     - 7.53, 7.28, 7.78
-     - 5.82, 5.63, 6.02
-     - extracted, idle (signoff sim)
+     - 7.77, 7.51, 8.04
+     - 5.90, 5.71, 6.10
+     - extracted, idle (CI run)
    * - Baseband -3 dB, tt (kHz)
      - 39.7
      - 4.21
@@ -216,7 +216,7 @@ sensitivities below are the model's and carry that caveat.
    * - Decision noise, 1 Hz to 10 MHz (mV rms, .noise estimate)
      - 1.26
      - 0.467
-     - extracted, model bench (present circuits)
+     - extracted, noise_split (CI run)
    * - Upward trip point above the mean at rest (mV)
      - 4.19
      - 1.79
@@ -335,7 +335,7 @@ steeply but moves the sensitivity with it.
 -------------------------------
 
 The figures below come from the whole ``signoff run`` that .ci/run made on
-a clean clone of commit bb0d925 on 2026-12-25 (extracted, "CI run"), and
+a clean clone of commit ac22372 on 2026-12-25 (extracted, "CI run"), and
 the slicer hysteresis from slicer_dc on the schematic (``signoff sim``).
 
 .. list-table::
@@ -374,7 +374,7 @@ the slicer hysteresis from slicer_dc on the schematic (``signoff sim``).
    * - Baseband -3 dB, fast (kHz)
      - 40.3
      - 34.1
-     - 48.9
+     - 48.8
      - bb_ac
    * - Baseband -3 dB, sensitive (kHz)
      - 4.21
@@ -387,9 +387,9 @@ the slicer hysteresis from slicer_dc on the schematic (``signoff sim``).
      - 43.6
      - snr
    * - Averager phase margin, fast and sensitive (deg)
-     - 81.1, 84.1
-     - 82.0, 84.9
-     - 80.1, 83.5
+     - 80.0, 84.1
+     - 81.0, 84.9
+     - 78.8, 83.5
      - stab
    * - Slicer trip points, fast range, up and down (mV, schematic)
      - 4.20, 1.20
@@ -402,14 +402,14 @@ the slicer hysteresis from slicer_dc on the schematic (``signoff sim``).
      - 1.53, 0.20
      - model bench
    * - Decision noise, fast and sensitive (mV rms, .noise estimate)
-     - 1.244, 0.467
-     - 1.366, 0.503
-     - 1.068, 0.416
+     - 1.258, 0.467
+     - 1.381, 0.502
+     - 1.079, 0.416
      - noise_split
    * - Model over transistors, Gc at 20 mV (dB)
      - 0.16
-     - 0.20
-     - 0.14
+     - 0.19
+     - 0.13
      - model
 
 The block benches were run once at the crossed corners (fast and hot at
@@ -497,7 +497,7 @@ test that fails on any unknown output. The stock OpenROAD flow on
 sky130hd routes the block with no violation, with a worst slack of
 4.28 ns at the slow corner and 4.43 ns at the fast corner with a 5 %
 derate against a 10 ns virtual clock (ctrl_sim and ctrl_flow, CI run of
-commit bb0d925).
+commit ac22372).
 
 8. Layout and area
 ------------------

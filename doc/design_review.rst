@@ -509,7 +509,7 @@ records of runs (doc/records.rst), cited by section number and title.
      - The sensor copies one tail unit with its share of the source
        resistor, and the pull-up is a third of a unit, so the trip is a
        fixed third of the tail current.
-     - bias_op prints tail_share_at_release_pct (33 % at ss_cold and tt).
+     - bias_op prints tail_share_at_release_pct (33 % at every corner).
    * - 50
      - Review: a short EN-low pulse could find NTAIL still charged, so the
        sensor reads ready at once while the averager restarts.
@@ -568,8 +568,8 @@ records of runs (doc/records.rst), cited by section number and title.
        filter would approach the warm-up.
      - degrades margin
      - The release is printed beside the start of the tail current.
-     - bias_op prints release_us (175 to 192 us at tt and ss_cold) against
-       the 1.0 ms warm-up.
+     - bias_op prints release_us (156 to 192 us at the three corners)
+       against the 1.0 ms warm-up.
    * - 58
      - Review: no row checks what the hold fixes.
      - degrades margin

@@ -563,7 +563,7 @@ the PMOS gate line, its Miller node dips by about 24 mV while the output
 pull-up is still weak, and the Miller capacitor carries the dip onto thr,
 which fell 20 to 55 mV below bbp. The bias block now holds the slicer's
 output low (SLOFF) until a copy of one tail unit carries more than a third
-of a unit's current, 175 to 192 us after EN (bias_op, tt and ss_cold). The
+of a unit's current, 156 to 192 us after EN (bias_op, three corners). The
 first cut released the slicer's branches and its output together, and left
 a 0.2 us pulse at the release at every corner. The slicer now keeps ONB for
 its branches and takes SLOFF on a separate HOLD input that only pulls its

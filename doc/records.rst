@@ -4,11 +4,14 @@ Records of long runs
 These runs are too long or too many for CI and are make targets, each a
 ``signoff sim`` run whose output goes under build/records/, with sq_det and
 bb_amp extracted (``make gds`` first) and the averager, slicer, bias and
-logic as schematic. Sections 1 to 8 were run on 2026-12-25 on the design of
-commit 974f8a6, before the decision path was revised, and have not been run
-again on the present circuits. Sections 9 and 10 were run on 2026-12-25 on
-the present circuits. A packet counts as decoded when the decoder reports no
-bit error and a high first preamble chip.
+logic as schematic. Sections 1 and 3 to 7 were run on 2026-12-25 on the
+design of commit 974f8a6, before the decision path was revised, and have
+not been run again on the present circuits; sections 3 and 6 are taken
+again on the present circuits in section 11. Sections 8 to 10 were run on
+the circuits of commit cf20f23, before the fast averager current rose to
+150 nA and the slicer hold was added. Sections 2, 11 and 12 were run on
+2026-12-25 on the present circuits. A packet counts as decoded when the
+decoder reports no bit error and a high first preamble chip.
 
 1. Sequences on the whole channel
 ---------------------------------
@@ -317,8 +320,8 @@ parameters of each run. Each point is 500 packets of 200 data bits
 (10^5 bits) with the noise of the .noise density at the decision, seed 1.
 The model takes the averager as three poles fitted to its measured
 thr/bbp and the slicer as a single pole fitted to two step responses.
-These records were run on 2026-12-25 on the present circuits. The
-next table gives the bit-error rate with the cells extracted, at the
+These records were run on 2026-12-25 on the circuits of commit cf20f23.
+The next table gives the bit-error rate with the cells extracted, at the
 amplitudes in mV of the fast range (first group of columns) or of the
 sensitive range (second group).
 
@@ -576,8 +579,8 @@ random data bits, and a sensitive packet the preamble and 50 bits with its
 preamble 9.5 ms after EN, once thr has settled. The model runs 100 of its
 own bits for each transistor bit, and the transistor count must lie in
 the 95 % Poisson range of the model's expected count. The runs were made
-on 2026-12-25 on the present circuits, with the model mended as in design
-failures, note 40.
+on 2026-12-25 on the circuits of commit cf20f23, with the model mended as
+in design failures, note 40.
 
 .. list-table::
    :header-rows: 1
@@ -668,3 +671,339 @@ corner, 2 dB above the model bench's fast-range sensitivity, and counts the
 stray CHIP pulses that the decoder finds. At tt (11.62 mV) and ff_hot
 (13.81 mV) the packets decoded with no bit error and no glitch. The ss_cold
 packet stopped in its calibration pass, as in the comparison above.
+
+11. Acquisition of the first preamble mark
+------------------------------------------
+
+The decoder gives first_mark_chips, the time of the first falling CHIP edge
+after the preamble start less its ideal time (one chip after the start
+plus the decoder latency), in chips, positive when late, and warmup_edges,
+the CHIP edges before the preamble. The first preamble mark must end within
+a quarter chip of its ideal edge with no extra CHIP edge. The runs were made
+on 2026-12-25 on the present circuits, with sq_det and bb_amp extracted.
+Every run below has no CHIP edge before the preamble, apart from the pulse
+at the RANGE fall of the quick start (design failures, note 48).
+
+``make acquire-strong`` runs packet_fast_offset at ss_cold and ff_hot with
+300 mV and 1 V of IF and a static offset of +20 mV or -20 mV on dp - dn.
+The following table gives the results.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - IF (V)
+     - Offset (mV)
+     - Bit errors
+     - Glitches
+     - Latency (us)
+     - first_mark_chips
+   * - ss_cold
+     - 0.3
+     - +20
+     - 0
+     - 1
+     - 4.20
+     - 0.357
+   * - ss_cold
+     - 0.3
+     - -20
+     - 0
+     - 1
+     - 4.45
+     - 0.303
+   * - ss_cold
+     - 1
+     - +20
+     - 0
+     - 1
+     - 4.22
+     - 0.429
+   * - ss_cold
+     - 1
+     - -20
+     - 0
+     - 1
+     - 4.55
+     - 0.387
+   * - ff_hot
+     - 0.3
+     - +20
+     - 0
+     - 0
+     - 3.46
+     - 0.222
+   * - ff_hot
+     - 0.3
+     - -20
+     - 0
+     - 0
+     - 3.46
+     - 0.206
+   * - ff_hot
+     - 1
+     - +20
+     - 0
+     - 1
+     - 3.26
+     - 0.264
+   * - ff_hot
+     - 1
+     - -20
+     - 0
+     - 1
+     - 3.33
+     - 0.251
+
+Every packet decoded. Only the ff_hot packets at 300 mV ended their first
+mark within a quarter chip. In a strong mark bbp reaches VDD, 0.36 to
+0.67 V above its space level at ss_cold, while the averager, slew-limited
+beyond its linear range, lifts thr by about 20 mV in the first chip. When
+the IF mark ends, bbp falls back with the baseband time constant of about
+5 us and meets thr about 10 us later. The glitch of each late case is that
+late edge. Three attempts are recorded in the design failures (note 45);
+the case stays listed in signoff/pending (first_mark_late).
+
+``make offset-packets`` runs the same bench at 20 mV with the offsets.
+Every packet decoded with no glitch, with its first mark 0.21 chip late at
+ss_cold and 0.13 chip at ff_hot for both signs of the offset.
+
+``make fast-mismatch`` runs packet_fast at 20 mV at ss_cold and ff_hot,
+nominal and with five mismatch samples. The results are given below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Run
+     - Bit errors
+     - Glitches
+     - Latency (us)
+     - first_mark_chips
+   * - ss_cold
+     - nominal
+     - 0
+     - 0
+     - 5.26
+     - 0.210
+   * - ss_cold
+     - samples 1 to 5
+     - 0
+     - 0
+     - 5.10 to 5.42
+     - 0.150 to 0.224
+   * - ff_hot
+     - nominal
+     - 0
+     - 0
+     - 4.58
+     - 0.131
+   * - ff_hot
+     - samples 1 to 5
+     - 0
+     - 0
+     - 4.10 to 4.58
+     - 0.067 to 0.154
+
+With the fast IAVG at 100 nA, the circuits of commit cf20f23 gave 0.250
+chip for the nominal run at ss_cold and 0.278 for one sample (design
+failures, note 44).
+
+``make acquire-sens`` runs the two sensitive starts of the datasheet at tt
+at 6.32 mV, 1 dB above the model's sensitivity of 5.63 mV, and at ss_cold
+and ff_hot at 20 mV. The quick start (packet_sens) raises EN with RANGE
+high, lowers RANGE 1.0 ms later and sends the preamble 3.5 ms after EN.
+The direct start (packet_sens_direct) holds RANGE low from EN and sends the
+preamble 6.0 ms after EN. The next table gives the results, with thr - bbp
+just before the preamble.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Start
+     - Corner
+     - IF (mV)
+     - Bit errors
+     - Glitches
+     - Latency (us)
+     - first_mark_chips
+     - thr - bbp (mV)
+     - Warm-up edges
+   * - quick
+     - tt
+     - 6.32
+     - 0
+     - 0
+     - 34.1
+     - 0.005
+     - 2.4
+     - 2
+   * - quick
+     - ss_cold
+     - 20
+     - 0
+     - 0
+     - 28.9
+     - 0.199
+     - 3.1
+     - 2
+   * - quick
+     - ff_hot
+     - 20
+     - 0
+     - 0
+     - 21.7
+     - 0.113
+     - 2.3
+     - 2
+   * - direct
+     - tt
+     - 6.32
+     - 0
+     - 0
+     - 28.3
+     - 0.102
+     - 0.4
+     - 0
+   * - direct
+     - ss_cold
+     - 20
+     - 0
+     - 0
+     - 28.9
+     - 0.209
+     - 1.4
+     - 0
+   * - direct
+     - ff_hot
+     - 20
+     - 0
+     - 0
+     - 21.8
+     - 0.126
+     - 0.5
+     - 0
+
+Every packet decoded with its first mark within 0.21 chip. The two warm-up
+edges of the quick start are the pulse at the RANGE fall. With the
+preamble 1.5 ms after EN, the quick start lost the packet at 6.32 mV at tt
+on the circuits of commit cf20f23: the RANGE change had lifted thr to 24 mV
+above bbp, against a bbp step of 7 mV, and CHIP first rose in the third
+preamble mark (design failures, note 46). At 20 mV that start decoded at
+ss_cold and ff_hot.
+
+Every deck that sends a packet uses the datasheet's warm-up: 1.0 ms in the
+fast range, 3.5 ms for the quick sensitive start and 6.0 ms for the direct
+one. The exceptions are the sequences, which test a RANGE change one chip
+before the preamble (seq_range_to_sens, seq_range_to_fast) or a second
+packet after EN drops (seq_en_drop), and packet_noisy_sens, which starts
+9.5 ms after EN so that the model comparison is made with thr settled.
+
+12. Idle chip rate with noise
+-----------------------------
+
+``make idle-rate`` holds the model's idle chip rate against seeded noisy
+transistor runs. The model takes the noise at the decision as gaussian with
+the spectrum of bbp - thr that gives its decision noise, and gives the rate
+of rising CHIP edges by Rice's formula from the rms noise, the rms
+bandwidth of that spectrum and the upward trip above the rest mean. At the
+designed trip that rate is too low to count in a short transient, so the
+idle_rate bench lowers the trip with a current into the averager's Miller
+node, which holds thr below bbp by that current over the averager's Gm. The
+model run of the corner chooses the rest shift that brings its rate to about
+10^3 edges a second, and the bench sets the current from two operating
+points. The noise is a gaussian current between dp and dn, held 1 us a
+sample and scaled until the transient spread of bbp - thr is within 1 % of
+its .noise figure. Rising CHIP edges are counted over 20 ms, from 5 ms
+after EN in the fast range and 10 ms after EN in the sensitive range, where
+RANGE falls 1 ms after EN. The lowered trip is trip_up less the rest mean
+of bbp - thr over that window. The crossings of the same bbp - thr through
+an ideal hysteresis at the model's trip points are also counted. The runs
+(build/records/idle_rate/RANGE/CORNER) were made on 2026-12-25 on the
+present circuits, with sq_det and bb_amp extracted, each in 8 to 10 minutes
+on one core.
+
+The following table gives the results. The model count and its 95 %
+Poisson range are for the lowered trip, first by the plain Rice rate and
+then with the slicer's fitted pole ahead of the trip, as in the packet
+model. The last column is the plain Rice rate at the designed trip.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Range
+     - Bench current (pA)
+     - Lowered trip (mV, sigma)
+     - Model count (range)
+     - With slicer pole (range)
+     - CHIP edges
+     - Crossings of bbp - thr
+     - Rate at designed trip (1/s)
+   * - tt
+     - fast
+     - 158.8
+     - 3.77, 2.99
+     - 20.1 (12 to 29)
+     - 6.0 (2 to 11)
+     - 2
+     - 8
+     - 351
+   * - ss_cold
+     - fast
+     - 90.4
+     - 4.07, 2.94
+     - 20.0 (12 to 29)
+     - 7.7 (3 to 14)
+     - 3
+     - 9
+     - 591
+   * - ff_hot
+     - fast
+     - 223.5
+     - 3.30, 3.05
+     - 19.8 (12 to 29)
+     - 3.9 (1 to 8)
+     - 2
+     - 8
+     - 155
+   * - tt
+     - sensitive
+     - 20.3
+     - 1.17, 2.51
+     - 20.4 (12 to 30)
+     - 9.7 (4 to 16)
+     - 12
+     - 12
+     - 15.6
+   * - ss_cold
+     - sensitive
+     - 20.4
+     - 1.23, 2.45
+     - 20.2 (12 to 29)
+     - 10.7 (5 to 18)
+     - 12
+     - 11
+     - 22
+   * - ff_hot
+     - sensitive
+     - 21.7
+     - 1.07, 2.58
+     - 20.3 (12 to 30)
+     - 8.3 (3 to 14)
+     - 12
+     - 14
+     - 3.81
+
+In the sensitive range every count lies inside the plain model's range, at
+its lower end. In the fast range the transistors make 2 or 3 edges where
+the plain model expects 20, outside its range at every corner, and inside
+the range of the model with the slicer's pole. The transient bbp - thr has
+an rms bandwidth of 62 to 80 kHz against the model's 76 to 104 kHz in the
+fast range, about what the 1 us hold of the injected noise takes off, and
+it crosses the lowered trip 8 or 9 times, of which the slicer answers only
+a few, because they last about a microsecond. The datasheet therefore
+gives both rates at the designed trip, extrapolated from about 3 sigma to
+between 3.1 and 4.2 sigma (model bench, section 4 of the datasheet).
+The same comparison on the circuits of commit cf20f23 gave the same
+picture (2 to 4 fast-range edges, 12 in each sensitive run).

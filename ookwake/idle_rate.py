@@ -13,7 +13,6 @@ points tell the noise apart from the slicer's answer to it.
 """
 
 import argparse
-import csv
 import math
 import re
 import sys
@@ -23,7 +22,7 @@ import numpy as np
 
 from . import model
 from .model_bench import BenchError, read_table
-from .noisy import count_range
+from .noisy import NoisyError, count_range, load_channel, read_tables, write_csv, write_lines
 
 TARGET_RATE = 1e3
 BENCH = "idle_rate"
@@ -35,8 +34,8 @@ RUN_FIGURES = ("edges", "count_start_ms", "window_ms", "bench_pa", "rest_mv", "n
 DECISION_FILE = "decision.txt"
 
 
-class RateError(Exception):
-    """An input is missing, garbled or out of range."""
+# an input is missing, garbled or out of range
+RateError = NoisyError
 
 
 # ----------------------------------------------------------------------------
@@ -44,15 +43,7 @@ class RateError(Exception):
 # ----------------------------------------------------------------------------
 
 def load_range(path, range_name):
-    try:
-        channel = model.Channel.load(path)
-    except OSError as error:
-        raise RateError(f"{path}: cannot be read ({error.strerror or error})") from error
-    except ValueError as error:
-        raise RateError(f"{path}: not a channel parameter file ({error})") from error
-    if range_name not in channel.ranges:
-        raise RateError(f"{path}: no {range_name} range among {', '.join(sorted(channel.ranges)) or 'none'}")
-    return channel.ranges[range_name]
+    return load_channel(path, range_name).ranges[range_name]
 
 
 def run_log(path):
@@ -209,15 +200,6 @@ FIELDS = ("corner", "range", "bench_pa", "shift_mv", "trip_mv", "trip_sigma", "n
           "designed_trip_mv", "designed_sigma", "designed_rate_hz")
 
 
-def write_csv(path, rows):
-    path = Path(path)
-    path.parent.mkdir(parents=True, exist_ok=True)
-    with path.open("w", newline="") as handle:
-        writer = csv.DictWriter(handle, fieldnames=FIELDS)
-        writer.writeheader()
-        writer.writerows(rows)
-
-
 def print_rows(rows):
     print(f"{'corner':<8} {'range':<5} {'bench pA':>9} {'shift mV':>8} {'trip mV':>8} {'sigma':>6} "
           f"{'expected':>9} {'95 % range':>10} {'edges':>6} {'verdict':>8} {'crossings':>14} {'slicer pole':>12} "
@@ -238,11 +220,7 @@ def run_choose(args):
              f"trip_mv = {(this.idle_trip - shift) * 1e3:.4g}",
              f"designed_trip_mv = {this.idle_trip * 1e3:.4g}",
              f"designed_rate_hz = {this.idle_rate():.4g}"]
-    if args.out:
-        out = Path(args.out)
-        out.parent.mkdir(parents=True, exist_ok=True)
-        out.write_text("\n".join(lines) + "\n")
-    print("\n".join(lines))
+    write_lines(args.out, lines)
     return 0
 
 
@@ -250,23 +228,14 @@ def run_compare(args):
     this = load_range(args.channel, args.range)
     row = {"corner": args.corner, "range": args.range, **compare(this, run_figures(args.run))}
     if args.out:
-        write_csv(args.out, [row])
+        write_csv(args.out, [row], FIELDS)
     print_rows([row])
     return 0
 
 
 def run_summary(args):
-    rows = []
-    for path in args.tables:
-        try:
-            with open(path, newline="") as handle:
-                found = list(csv.DictReader(handle))
-        except OSError as error:
-            raise RateError(f"{path}: cannot be read ({error.strerror or error})") from error
-        if not found or set(FIELDS) - set(found[0]):
-            raise RateError(f"{path}: not an idle rate table")
-        rows += found
-    write_csv(args.out, rows)
+    rows = read_tables(args.tables, FIELDS, "an idle rate table")
+    write_csv(args.out, rows, FIELDS)
     print_rows(rows)
     return 0
 

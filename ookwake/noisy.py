@@ -194,6 +194,29 @@ FIELDS = ("corner", "range", "amplitude_mv", "bits", "errors", "model_bits", "mo
           "expected", "expected_sigma", "low", "high", "verdict")
 
 
+def read_tables(paths, fields, kind):
+    """Rows of several CSV tables, each of which must hold every field."""
+    rows = []
+    for path in paths:
+        try:
+            with open(path, newline="") as handle:
+                found = list(csv.DictReader(handle))
+        except OSError as error:
+            raise NoisyError(f"{path}: cannot be read ({error.strerror or error})") from error
+        if not found or set(fields) - set(found[0]):
+            raise NoisyError(f"{path}: not {kind}")
+        rows += found
+    return rows
+
+
+def write_lines(path, lines):
+    if path:
+        path = Path(path)
+        path.parent.mkdir(parents=True, exist_ok=True)
+        path.write_text("\n".join(lines) + "\n")
+    print("\n".join(lines))
+
+
 def write_csv(path, rows, fields):
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
@@ -238,25 +261,12 @@ def run_choose(args):
     for name, target in TARGETS.items():
         amplitude, rate = choose(channel, args.range, target)
         lines += [f"amp_{name} = {amplitude:.3g}", f"ber_{name} = {rate:.4g}"]
-    if args.out:
-        out = Path(args.out)
-        out.parent.mkdir(parents=True, exist_ok=True)
-        out.write_text("\n".join(lines) + "\n")
-    print("\n".join(lines))
+    write_lines(args.out, lines)
     return 0
 
 
 def run_summary(args):
-    rows = []
-    for path in args.tables:
-        try:
-            with open(path, newline="") as handle:
-                found = list(csv.DictReader(handle))
-        except OSError as error:
-            raise NoisyError(f"{path}: cannot be read ({error.strerror or error})") from error
-        if not found or set(FIELDS) - set(found[0]):
-            raise NoisyError(f"{path}: not a comparison table")
-        rows += found
+    rows = read_tables(args.tables, FIELDS, "a comparison table")
     write_csv(args.out, rows, FIELDS)
     print_rows(rows)
     return 0
