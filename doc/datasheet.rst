@@ -335,7 +335,7 @@ steeply but moves the sensitivity with it.
 -------------------------------
 
 The figures below come from the whole ``signoff run`` that .ci/run made on
-a clean clone of commit ac22372 on 2026-12-25 (extracted, "CI run"), and
+a clean clone of commit 71b1629 on 2026-12-25 (extracted, "CI run"), and
 the slicer hysteresis from slicer_dc on the schematic (``signoff sim``).
 
 .. list-table::
@@ -497,7 +497,7 @@ test that fails on any unknown output. The stock OpenROAD flow on
 sky130hd routes the block with no violation, with a worst slack of
 4.28 ns at the slow corner and 4.43 ns at the fast corner with a 5 %
 derate against a 10 ns virtual clock (ctrl_sim and ctrl_flow, CI run of
-commit ac22372).
+commit 71b1629).
 
 8. Layout and area
 ------------------

@@ -20,7 +20,7 @@ subcircuit at transistor level; the control logic is sky130_fd_sc_hd cells.
 
 The table gives the figures of the specification rows and of the project's
 rows from the whole `signoff run` that .ci/run made on a clean clone of
-commit ac22372 on 2026-12-25 with an empty HOME. sq_det and bb_amp were
+commit 71b1629 on 2026-12-25 with an empty HOME. sq_det and bb_amp were
 simulated from their extracted layouts and the other blocks from their
 schematics; signoff's own table calls every row "on the schematic" while
 any block is not drawn. The verdict of the channel's configuration is
@@ -54,16 +54,13 @@ given below the table.
 | decision_noise_fast (.noise, 1 Hz to 10 MHz) | <= 1.40 mV | 1.258 mV | 1.381 mV | 1.079 mV | met |
 | decision_noise_sens (.noise, 1 Hz to 10 MHz) | <= 0.55 mV | 0.467 mV | 0.502 mV | 0.416 mV | met |
 | bias_tail_share_fast, _sens | <= 10 % | 1.7 %, 7.2 % | 1.9 %, 6.9 % | 1.4 %, 8.3 % | met |
-| avg_rest_sens, thr - bbp at rest | +-0.5 mV | 0.20 mV | 0.19 mV | 0.26 mV | met |
+| avg_rest_fast, _sens, thr - bbp at rest | +-0.5 mV | -0.01, 0.20 mV | -0.01, 0.19 mV | -0.02, 0.26 mV | met |
 | model_sens_fast (model, BER 1e-3) | <= 10 mV tt, <= 12 mV | 9.39 mV | 8.44 mV | 10.75 mV | met |
 | model_sens_sens (model, BER 1e-3) | <= 6.5 mV tt, <= 8 mV | 5.63 mV | 5.10 mV | 6.86 mV | met |
 | trip_sigma_fast, upward trip over the noise | <= 3.9 | 3.32 | 3.11 | 3.61 | met |
 | trip_sigma_sens, upward trip over the noise | <= 3.9 | 3.83 | 3.70 | 4.22 | missed at ff_hot, pending |
 
-avg_rest_fast (thr - bbp at rest, fast range, within +-0.5 mV) read 0.01 mV
-in that run with the averager bench still at the old fast IAVG of 100 nA;
-at the present 150 nA it reads -0.012 to -0.017 mV over the three corners
-(avg_dc, ``signoff sim``). The project's own rows of the same run hold the
+The project's own rows of the same run hold the
 glitch count of every packet bench and the idle channel with noise at 0 at
 every corner. The channel's configuration ends SIGNOFF OPEN, because its
 one missed row, trip_sigma_sens at ff_hot, is a project row that stands in
@@ -192,10 +189,9 @@ the project package ookwake (`python3 -m pip install .`), all of which
 .ci/run installs.
 
 The wall time of each signoff run is printed by `make test`. On the 8-core
-machine of the run above .ci/run took 1150 s in all, of which the signoff
-run of the channel took 1083 s with its three faults (421 s of it the
-faults), while other long runs shared the machine for its first ten
-minutes.
+machine of the run above, with nothing else running, .ci/run took 852 s in
+all, of which the signoff run of the channel took 807 s with its three
+faults (344 s of it the faults).
 
 ## Contents
 
