@@ -8,7 +8,8 @@ simulated from their extracted layouts and the other blocks from their
 schematics, unless a note says otherwise. Notes 21 to 23 concern the model
 and the flow of the control logic. Notes 29 to 42 were met while the
 decision path was revised to keep the common mode of bb_amp off the
-decision.
+decision. Notes 43 to 48 were met in the work on the idle channel
+under mismatch and on acquisition.
 
 1. M1 gain short of budget on the standard device
 -------------------------------------------------
