@@ -13,7 +13,7 @@ second revision of the decision path in the plan (its section 10). Rows 33
 to 38 come from the review of the chosen decision-path topology by one
 reviewer who had only the specification and the plan, made before the
 design work. Rows 39 to 45 were found in the runs of that revision. Rows
-46 and 61 to 63 were found in the runs on the idle channel and on
+46 and 61 to 65 were found in the runs on the idle channel and on
 acquisition, and rows 47 to 60 come from the review of the slicer hold by
 one reviewer who had only the specification and the plan, made before its
 design work. The
@@ -617,3 +617,20 @@ records of runs (doc/records.rst), cited by section number and title.
      - Not changed in the packet benches; the idle-rate bench holds 1 us.
        It may bear on the fast-range model comparison.
      - Listed in signoff/pending (model_noisy).
+   * - 64
+     - Doubling the averager's output-stage current with the fast IAVG
+       raised the sensitive offset to 0.25 mV and trip_sigma_sens to 3.97
+       sigma at tt.
+     - blocks a row
+     - The output-stage current stays at 50 nA IAVO in both ranges (design
+       failures, note 49).
+     - Rows trip_sigma_sens (met at tt, 3.83) and avg_pm_fast (78.8
+       degrees or more) in the signoff run.
+   * - 65
+     - The averager bench kept an ideal fast IAVG of 100 nA after the bias
+       block moved to 150 nA, so avg_rest_fast was judged at the old
+       current.
+     - minor
+     - The bench source now gives 150 nA (design failures, note 50).
+     - Row avg_rest_fast (signoff run of commit 71b1629, -0.012 to -0.017
+       mV).

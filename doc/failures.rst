@@ -8,7 +8,7 @@ simulated from their extracted layouts and the other blocks from their
 schematics, unless a note says otherwise. Notes 21 to 23 concern the model
 and the flow of the control logic. Notes 29 to 42 were met while the
 decision path was revised to keep the common mode of bb_amp off the
-decision. Notes 43 to 48 were met in the work on the idle channel
+decision. Notes 43 to 50 were met in the work on the idle channel
 under mismatch and on acquisition.
 
 1. M1 gain short of budget on the standard device
@@ -580,3 +580,24 @@ the preamble, and is counted by the decoder as warm-up edges. It is not
 fixed. Dummy switches that make the kick common to bbp and bbn, or a short
 hold of the slicer's output at RANGE edges, would remove it. It is listed
 in signoff/pending.
+
+49. Output-stage current raised with the fast IAVG
+--------------------------------------------------
+
+The first trial of a faster fast-range averager doubled IAVO as well as the
+fast IAVG, to keep the output stage above the pair current. The sensitive
+averager's offset rose from 0.19 to 0.25 mV and trip_sigma_sens reached
+3.97 sigma at tt against 3.9 (model bench, tt, scratch copy of the bias
+block), because the sensitive X level follows the output-stage current.
+IAVO was kept at 50 nA. The fast phase margin stays at 78.8 degrees or more
+with 150 nA of fast IAVG (stab, CI run of commit 71b1629).
+
+50. Averager bench at the old fast current
+------------------------------------------
+
+avg_dc drives the averager from ideal sources, and its fast IAVG was still
+100 nA after the bias block moved to 150 nA, so the first signoff run after
+the change judged avg_rest_fast at the old current (0.01 mV, clean-clone
+run of commit ac22372). The source now gives 150 nA, and the row reads -0.013,
+-0.012 and -0.017 mV at tt, ss_cold and ff_hot (CI run of commit 71b1629).
+No other bench holds an ideal IAVG source.
