@@ -17,8 +17,9 @@ that sets the baseband pole of each range. A two-stage subthreshold OTA-C
 follower (avg_ota) takes the running mean of bbp as the threshold thr, and
 a comparator with hysteresis (slicer) slices bbp against it, with both trip
 points above thr so that CHIP rests low with no carrier. One reference
-current biases every branch, and EN low turns every branch off and holds
-CHIP low.
+current biases every branch. EN low holds CHIP low and turns off every
+branch except the averager's output stage, whose gate floats, so current
+still flows for milliseconds after EN falls.
 
 The decision is single-ended, so the common mode of bb_amp must stay off
 bbp. The bb_amp tail is fed from a gate line that the bias block filters
@@ -39,6 +40,15 @@ input) until a copy of one tail unit carries a third of that unit's final
 current, 156 to 192 us after EN over the three corners (schematic bias block,
 bias_op, ``signoff sim``). Without the hold, the averager's start carried
 thr below bbp and CHIP pulsed for about 45 us in every warm-up.
+
+The hold keeps CHIP low through a warm-up that starts from the settled
+disabled state (the DC operating point with EN low, where every packet
+bench starts). When EN rises after only a short time low, or the supply
+ramps up with EN high, CHIP pulses before the preamble (failing at every
+corner). While EN is low the floating output stage of the averager keeps
+sinking current through its reset switch and holds thr and bbp below VDD,
+so bbp rises above thr when EN rises, before the hold releases
+(signoff/pending, warmup_restart and en_low_current).
 
 Every figure below says whether it comes from the model, from the
 schematic, or from the extracted detector and gain stage (sq_det and
@@ -84,10 +94,10 @@ The top cell ook_wake has the following ports.
 ---------
 
 The table below gives the timing at the pins. Warm-ups are the times used
-by the runs named, which pass at the corners given. Each run names its view:
-extracted is the channel with sq_det and bb_amp simulated from their
-layouts and the other blocks as schematic; the averager and slicer are not
-drawn, so their own figures are schematic. "CI run" is the whole signoff
+by the runs named, which pass at the corners given unless a row says that
+it fails. Each run names its view: extracted is the channel with sq_det
+and bb_amp simulated from their layouts and the other blocks as
+schematic; the averager and slicer are not drawn, so their own figures are schematic. "CI run" is the whole signoff
 run named in section 5. Make targets are records of long runs
 (doc/records.rst); those marked 974f8a6 were run on the design of that
 commit, before the decision path was revised, and not again since.
@@ -117,9 +127,13 @@ commit, before the decision path was revised, and not again since.
        ss_cold and ff_hot at 20 mV (``make acquire-sens``, records of runs,
        section 11)
    * - RANGE rising one chip before a fast preamble
-     - decodes
+     - the data bits decode, but thr falls at the RANGE rise and CHIP stays
+       high into the preamble, so its first bits are lost (failing on the
+       present circuits)
      -
-     - extracted: seq_range_to_fast, tt (``make seq-range``, 974f8a6)
+     - extracted: whole-channel transients of commit 6f8f08c at tt,
+       ss_cold and ff_hot, not kept as a bench (``make seq-range`` was
+       last run on 974f8a6)
    * - Latency from IF chip edge to CHIP edge
      - 4.6 to 5.3 us (three corners)
      - 25.2 us (tt)
@@ -152,19 +166,19 @@ commit, before the decision path was revised, and not again since.
      - held low
      - extracted: seq_en_drop, tt (``make seq-en-drop``, 974f8a6)
 
-The threshold starts at VDD when EN rises and falls onto the rest level of
-bbp, so a preamble sent before it has settled is lost. The rest level and
-gain of bbp are the same in both ranges, but the averager's fold node
-moves at a RANGE change and carries charge onto thr: with bbp held,
-switching from the fast to the sensitive range lifts thr by 14 to 20 mV
-50 us later, and the reverse change lowers it by about 28 mV, which settles
-to 0.5 mV in 3.4 to 3.8 ms (schematic averager alone, tt, ss_cold and
-ff_hot, a short check run while the averager was changed and not kept as a
-bench). A packet at 6.32 mV sent 0.5 ms after RANGE falls was lost at tt,
-so the quick start waits 2.5 ms (design failures, notes 34 and 46). When
-RANGE falls, the bank switches kick bbp by about 23 mV and CHIP pulses for
-about 10 us (packet_sens at tt, CI run), inside the quick start's warm-up
-(design failures, note 48).
+The threshold starts near VDD when EN rises from the settled disabled
+state and falls onto the rest level of bbp, so a preamble sent before it
+has settled is lost. The rest level and gain of bbp are the same in both
+ranges, but the averager's fold node moves at a RANGE change and carries
+charge onto thr: with bbp held, switching from the fast to the sensitive
+range lifts thr by 14 to 20 mV 50 us later, and the reverse change lowers
+it by about 28 mV, which settles to 0.5 mV in 3.4 to 3.8 ms (schematic
+averager alone, tt, ss_cold and ff_hot, a short check run while the
+averager was changed and not kept as a bench). A packet at 6.32 mV sent
+0.5 ms after RANGE falls was lost at tt, so the quick start waits 2.5 ms
+(design failures, notes 34 and 46). When RANGE falls, the bank switches
+kick bbp by about 23 mV and CHIP pulses for about 10 us (packet_sens at
+tt, CI run), inside the quick start's warm-up (design failures, note 48).
 
 Strong packets end their first mark later than 20 mV ones, because bbp
 saturates at VDD and the averager slews: 0.30 to 0.43 chip after the ideal
@@ -331,6 +345,11 @@ the slicer's pole, which is therefore the better estimate there. The rate
 is the price of the sensitivity, because a higher trip lowers the rate
 steeply but moves the sensitivity with it.
 
+bbp follows VDD through the bb_amp loads while thr follows it only through
+the averager, so supply noise within the baseband reaches the decision
+almost whole, and a rising VDD step larger than the slicer hysteresis
+(section 5) makes a CHIP pulse.
+
 5. Characteristics over corners
 -------------------------------
 
@@ -438,12 +457,12 @@ the transistor points at 20 and 40 mV.
 6. Mismatch
 -----------
 
-The residual slicer offset after the averager settles has a sigma of
-3.59 % of the 20 mV step over 30 samples at tt, and the averager's own
-offset (thr - bbp at rest, fast range) a sigma of 1.90 mV over the same
-samples (offset, tt, 30 samples, ``signoff sim`` on the present circuits,
-the bench of the slicer_offset row). The hysteresis is a fraction of ISL
-into matched resistors and spreads by a sigma of 0.17 mV.
+The residual slicer offset after the averager settles has a sigma of 3.59 %
+of the step that 20 mV makes at bbp (section 5) over 30 samples at tt, and
+the averager's own offset (thr - bbp at rest, fast range) a sigma of 1.90
+mV over the same samples (offset, tt, 30 samples, ``signoff sim`` on the
+present circuits, the bench of the slicer_offset row). The hysteresis is a
+fraction of ISL into matched resistors and spreads by a sigma of 0.17 mV.
 
 With no carrier and no noise, no mismatch sample makes more than one CHIP
 edge after the warm-up, in either range, over 30 samples at tt (rows

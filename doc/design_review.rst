@@ -16,7 +16,8 @@ design work. Rows 39 to 45 were found in the runs of that revision. Rows
 46 and 61 to 65 were found in the runs on the idle channel and on
 acquisition, and rows 47 to 60 come from the review of the slicer hold by
 one reviewer who had only the specification and the plan, made before its
-design work. The
+design work. Row 66 was found in whole-channel transients of the top level
+on commit 6f8f08c, which were not kept as benches. The
 table below gives each finding, its severity, the fix and what covers it.
 The figures in the failing-case column of rows 1 to 10 are the review's
 hand calculations. All other figures come from the bench runs named beside
@@ -634,3 +635,10 @@ records of runs (doc/records.rst), cited by section number and title.
      - The bench source now gives 150 nA (design failures, note 50).
      - Row avg_rest_fast (signoff run of commit 71b1629, -0.012 to -0.017
        mV).
+   * - 66
+     - CHIP pulses in warm-ups after a short EN low or a supply ramp, and
+       current flows after EN falls, as the averager's output gate floats.
+       A RANGE rise loses fast preamble bits.
+     - degrades margin
+     - Documented only.
+     - signoff/pending.
