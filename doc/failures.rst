@@ -9,7 +9,10 @@ schematics, unless a note says otherwise. Notes 21 to 23 concern the model
 and the flow of the control logic. Notes 29 to 42 were met while the
 decision path was revised to keep the common mode of bb_amp off the
 decision. Notes 43 to 50 were met in the work on the idle channel
-under mismatch and on acquisition.
+under mismatch and on acquisition. Notes 51 to 53 were found in
+whole-channel transients of the top level on commit 6f8f08c (IF through
+1 kohm a side, IBIAS from VDD, CHIP into 0.5 pF, no initial condition),
+which were not kept as benches, and are not fixed.
 
 1. M1 gain short of budget on the standard device
 -------------------------------------------------
@@ -601,3 +604,41 @@ the change judged avg_rest_fast at the old current (0.01 mV, clean-clone
 run of commit ac22372). The source now gives 150 nA, and the row reads -0.013,
 -0.012 and -0.017 mV at tt, ss_cold and ff_hot (CI run of commit 71b1629).
 No other bench holds an ideal IAVG source.
+
+51. Warm-up pulses after a short EN low, and current with EN low
+-----------------------------------------------------------------
+
+With no carrier, EN low for 20 us, 200 us or 2 ms and then high gave one
+CHIP pulse before the preamble in 17 of 18 runs at tt, ss_cold and ff_hot
+(2 to 12 us fast, 190 to 283 us sensitive), and a supply ramp with EN high
+gave two. While EN is low nothing drives the gate X of the averager's
+output stage, which floats on the Miller capacitor at about 0.44 V (tt).
+The output NMOS then sinks current through the reset switch and holds thr
+and bbp near 1.2 to 1.6 V, so bbp rises above thr when EN rises, before
+the slicer hold releases. The same stage draws 0.37 to 0.45 uA 2 ms after
+EN falls. The DC operating point puts X at 0 V through gmin, which is why
+every packet deck was clean. Not fixed. A switch that pulls X to VSS while
+EN is low would be a circuit change, which was not made. The README and
+datasheet state the restriction, and signoff/pending lists warmup_restart
+and en_low_current.
+
+52. Preamble bits lost after a RANGE rise
+-----------------------------------------
+
+From a settled sensitive-range channel, RANGE rising one 25 us chip before
+a 20 mV fast preamble lowers thr about 35 mV below bbp, as the averager's
+fold node carries charge onto thr at a range change (datasheet, section 3).
+CHIP then goes high about 15 us later for about
+140 us, and 1 or 2 of the 6 preamble bits are wrong at tt, ss_cold and
+ff_hot, while the data bits decode. The same sequence decoded on commit
+974f8a6. Not fixed. The datasheet's timing table gives it as failing, and
+signoff/pending lists range_rise.
+
+53. CHIP pulse on a rising supply step
+--------------------------------------
+
+A +10 mV VDD step in 1 us at tt moves bbp - thr by 9.5 mV and fires a CHIP
+pulse in both ranges, while a falling step does not. bbp hangs from VDD
+through the bb_amp loads, and thr follows VDD only through the averager.
+No limit covers supply rejection, so nothing is fixed. The datasheet,
+section 4, states it, and signoff/pending lists supply_step.

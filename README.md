@@ -113,9 +113,10 @@ their reasons and best figures. None is a locked row.
 | first_mark_late | 0.43 chip late (ss_cold, 1 V, +20 mV), no bit error | strong marks saturate bbp while the averager slews; three recorded attempts |
 | idle_rest_high | 4 and 8 of 30 samples rest with CHIP high | the residual offset exceeds the sensitive trip point; a fix needs offset cancellation |
 | range_pulse | one 10 us CHIP pulse at a RANGE fall | the bank switches kick bbp; inside the quick start's warm-up |
-| warmup_restart | one CHIP pulse before the preamble after EN was low for 20 us to 2 ms, two after a supply ramp | the averager's output stage, whose gate floats while EN is low, holds thr and bbp below VDD |
-| en_low_current | 0.37 to 0.45 uA besides IBIAS 2 ms after EN falls | the same floating output stage keeps drawing current |
-| range_rise | 1 or 2 of the 6 preamble bits wrong when RANGE rises one chip before a fast preamble | thr falls below bbp at the RANGE rise and CHIP stays high into the preamble |
+| warmup_restart | one CHIP pulse before the preamble after EN was low for 20 us to 2 ms, two after a supply ramp (extracted, whole-channel transients of 6f8f08c) | the averager's output stage, whose gate floats while EN is low, holds thr and bbp below VDD |
+| en_low_current | 0.37 to 0.45 uA besides IBIAS 2 ms after EN falls (extracted, the same runs) | the same floating output stage keeps drawing current |
+| range_rise | 1 or 2 of the 6 preamble bits wrong when RANGE rises one chip before a fast preamble (extracted, the same runs) | thr falls below bbp at the RANGE rise and CHIP stays high into the preamble |
+| supply_step | a CHIP pulse on a +10 mV VDD step in 1 us, tt (extracted, the same runs) | bbp follows VDD through the bb_amp loads and thr only through the averager; no limit covers it |
 | macro | not built | the remaining cells and the macro |
 
 ## Layout
@@ -189,10 +190,13 @@ The project needs `signoff`, the sign-off command installed on the machine
 (`signoff help`). Only a run whose last line is SIGNOFF PASS is signed off.
 It also needs ngspice 45, Magic, Icarus Verilog, Yosys, OpenROAD with
 OpenSTA and KLayout, OpenROAD-flow-scripts in $FLOW_HOME, the SKY130 PDK
-under $PDK_ROOT, GNU make, and Python 3.11 with numpy, scipy, pytest,
+under $PDK_ROOT, GNU make, git, and Python 3.11 with numpy, scipy, pytest,
 gdstk, matplotlib (``make plots``) and klayout (``make layout-plots``), and
-the project package ookwake (`python3 -m pip install .`), all of which
-.ci/run installs.
+the project package ookwake (`python3 -m pip install .`). .ci/run installs
+make and git from Debian when they are missing, and the Python modules and
+the package from PyPI and the source tree. The EDA tools, signoff and the
+PDK are the machine's own installs, not Debian packages at these versions.
+.ci/run does not install them, and it fails when one is absent.
 
 The wall time of each signoff run is printed by `make test`. On the 8-core
 machine of the run above, with nothing else running, .ci/run took 852 s in
