@@ -19,7 +19,7 @@ a comparator with hysteresis (slicer) slices bbp against it, with both trip
 points above thr so that CHIP rests low with no carrier. One reference
 current biases every branch. EN low holds CHIP low and turns off every
 branch except the averager's output stage, whose gate floats, so current
-still flows for milliseconds after EN falls.
+keeps flowing while EN is low.
 
 The decision is single-ended, so the common mode of bb_amp must stay off
 bbp. The bb_amp tail is fed from a gate line that the bias block filters
@@ -41,11 +41,11 @@ current, 156 to 192 us after EN over the three corners (schematic bias block,
 bias_op, ``signoff sim``). Without the hold, the averager's start carried
 thr below bbp and CHIP pulsed for about 45 us in every warm-up.
 
-The hold keeps CHIP low through a warm-up that starts from the settled
-disabled state (the DC operating point with EN low, where every packet
-bench starts). When EN rises after only a short time low, or the supply
-ramps up with EN high, CHIP pulses before the preamble (failing at every
-corner). While EN is low the floating output stage of the averager keeps
+The hold keeps CHIP low through a warm-up that starts from the DC
+operating point with EN low, where every packet bench starts, which a
+powered channel does not reach by waiting. When EN rises again after any
+time low, or the supply ramps up with EN high, CHIP can pulse before the
+preamble (failing at every corner). While EN is low the floating output stage of the averager keeps
 sinking current through its reset switch and holds thr and bbp below VDD,
 so bbp rises above thr when EN rises, before the hold releases
 (signoff/pending, warmup_restart and en_low_current).
@@ -166,8 +166,8 @@ commit, before the decision path was revised, and not again since.
      - held low
      - extracted: seq_en_drop, tt (``make seq-en-drop``, 974f8a6)
 
-The threshold starts near VDD when EN rises from the settled disabled
-state and falls onto the rest level of bbp, so a preamble sent before it
+The threshold starts near VDD when EN rises from the DC operating point
+with EN low and falls onto the rest level of bbp, so a preamble sent before it
 has settled is lost. The rest level and gain of bbp are the same in both
 ranges, but the averager's fold node moves at a RANGE change and carries
 charge onto thr: with bbp held, switching from the fast to the sensitive

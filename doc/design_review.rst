@@ -636,9 +636,9 @@ records of runs (doc/records.rst), cited by section number and title.
      - Row avg_rest_fast (signoff run of commit 71b1629, -0.012 to -0.017
        mV).
    * - 66
-     - Short EN lows and supply ramps pulse CHIP before the preamble, and
-       current flows after EN falls. A RANGE rise loses fast preamble bits.
-       A rising VDD step fires CHIP.
+     - EN lows of any length and supply ramps pulse CHIP before the
+       preamble, and current flows while EN is low. A RANGE rise loses fast
+       preamble bits. A rising VDD step fires CHIP.
      - degrades margin
      - Documented only.
      - No bench. Listed in signoff/pending.

@@ -605,8 +605,8 @@ run of commit ac22372). The source now gives 150 nA, and the row reads -0.013,
 -0.012 and -0.017 mV at tt, ss_cold and ff_hot (CI run of commit 71b1629).
 No other bench holds an ideal IAVG source.
 
-51. Warm-up pulses after a short EN low, and current with EN low
------------------------------------------------------------------
+51. Warm-up pulses after an EN low, and current with EN low
+-----------------------------------------------------------
 
 With no carrier, EN low for 20 us, 200 us or 2 ms and then high gave one
 CHIP pulse before the preamble in 17 of 18 runs at tt, ss_cold and ff_hot
@@ -616,8 +616,10 @@ output stage, which floats on the Miller capacitor at about 0.44 V (tt).
 The output NMOS then sinks current through the reset switch and holds thr
 and bbp near 1.2 to 1.6 V, so bbp rises above thr when EN rises, before
 the slicer hold releases. The same stage draws 0.37 to 0.45 uA 2 ms after
-EN falls. The DC operating point puts X at 0 V through gmin, which is why
-every packet deck was clean. Not fixed. A switch that pulls X to VSS while
+EN falls and keeps drawing while EN stays low. The DC operating point puts
+X at 0 V through gmin, which is why every packet deck was clean; X loses
+its charge only by leakage, so a powered channel does not reach that state
+by waiting. Not fixed. A switch that pulls X to VSS while
 EN is low would be a circuit change, which was not made. The README and
 datasheet state the restriction, and signoff/pending lists warmup_restart
 and en_low_current.

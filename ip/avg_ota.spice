@@ -266,7 +266,8 @@ xmpr1  PO    PO    VDD   VDD  sky130_fd_pr__pfet_01v8_lvt w=5 l=20 nf=1 ad=1.45 
 * above after EN. X floats while off, and the output NMOS can keep sinking
 * current through the switch, which holds OUT and INP below VDD. The DC
 * operating point puts X at VSS, and only from that state does thr start
-* at VDD. The 1 um channels limit the off leakage into OUT.
+* at VDD; X loses its charge only by leakage, so waiting with EN low does
+* not reach it. The 1 um channels limit the off leakage into OUT.
 xmrn   OUT   ONB   INP   VSS  sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmrp   OUT   ON    INP   VDD  sky130_fd_pr__pfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 

@@ -48,7 +48,7 @@ given below the table.
 | ctrl_slack_slow, ctrl_slack_fast | >= 0 ns | 4.28 ns, 4.43 ns | | | met |
 | first_mark_fast, first mark after its ideal edge, 20 mV | +-0.25 chip | 0.165 | 0.210 | 0.131 | met |
 | first_mark_sens, the same after the quick start | +-0.25 chip | 0.152 | | | met |
-| warmup_edges_fast, CHIP edges before the preamble (from the settled disabled state) | 0 | 0 | 0 | 0 | met |
+| warmup_edges_fast, CHIP edges before the preamble (from the DC operating point with EN low) | 0 | 0 | 0 | 0 | met |
 | idle_mismatch_fast, _sens, most CHIP edges in a sample, no noise | <= 1 | 1, 1 (30 samples) | | | met |
 | idle_rest_low_fast, _sens (stretch), samples resting high | 0 | 4 and 8 of 30 | | | missed, pending |
 | decision_noise_fast (.noise, 1 Hz to 10 MHz) | <= 1.40 mV | 1.258 mV | 1.381 mV | 1.079 mV | met |
@@ -82,10 +82,11 @@ design of commit 974f8a6 it was 1.65 and 0.99 mV, with 37 % and 76 % from
 the bias chain and the tail (records of runs, section 9). The slicer's trip
 points are fractions of ISL times matched resistors and scale with the
 range. The bias block holds the slicer's output low until the bb_amp tail
-is up. The hold keeps CHIP low through a warm-up that starts from the
-settled disabled state. When EN rises after only a short time low, or the
-supply ramps up with EN high, CHIP pulses before the preamble (failing at
-every corner).
+is up. The hold keeps CHIP low through a warm-up that starts from the DC
+operating point with EN low, where every packet bench starts, which a
+powered channel does not reach by waiting. When EN rises again after any
+time low, or the supply ramps up with EN high, CHIP can pulse before the
+preamble (failing at every corner).
 
 The model bench gives a sensitivity (IF amplitude at a bit-error rate of
 10^-3, sens_fast_mv and sens_sens_mv) of 9.39 mV in the fast range and
@@ -114,7 +115,7 @@ their reasons and best figures. None is a locked row.
 | idle_rest_high | 4 and 8 of 30 samples rest with CHIP high | the residual offset exceeds the sensitive trip point; a fix needs offset cancellation |
 | range_pulse | one 10 us CHIP pulse at a RANGE fall | the bank switches kick bbp; inside the quick start's warm-up |
 | warmup_restart | one CHIP pulse before the preamble after EN was low for 20 us to 2 ms, two after a supply ramp (extracted, whole-channel transients of 6f8f08c) | the averager's output stage, whose gate floats while EN is low, holds thr and bbp below VDD |
-| en_low_current | 0.37 to 0.45 uA besides IBIAS 2 ms after EN falls (extracted, the same runs) | the same floating output stage keeps drawing current |
+| en_low_current | 0.37 to 0.45 uA besides IBIAS 2 ms after EN falls, and it keeps flowing while EN stays low (extracted, the same runs) | the same floating output stage keeps drawing current |
 | range_rise | 1 or 2 of the 6 preamble bits wrong when RANGE rises one chip before a fast preamble (extracted, the same runs) | thr falls below bbp at the RANGE rise and CHIP stays high into the preamble |
 | supply_step | a CHIP pulse on a +10 mV VDD step in 1 us, tt (extracted, the same runs) | bbp follows VDD through the bb_amp loads and thr only through the averager; no limit covers it |
 | macro | not built | the remaining cells and the macro |
