@@ -12,7 +12,8 @@ decision. Notes 43 to 50 were met in the work on the idle channel
 under mismatch and on acquisition. Notes 51 to 53 were found in
 whole-channel transients of the top level on commit 6f8f08c (IF through
 1 kohm a side, IBIAS from VDD, CHIP into 0.5 pF, no initial condition),
-which were not kept as benches, and are not fixed.
+which were not kept as benches, and are not fixed. Note 54 is a time-out
+of a bench in a whole signoff run.
 
 1. M1 gain short of budget on the standard device
 -------------------------------------------------
@@ -619,10 +620,9 @@ the slicer hold releases. The same stage draws 0.37 to 0.45 uA 2 ms after
 EN falls and keeps drawing while EN stays low. The DC operating point puts
 X at 0 V through gmin, which is why every packet deck was clean; X loses
 its charge only by leakage, so a powered channel does not reach that state
-by waiting. Not fixed. A switch that pulls X to VSS while
-EN is low would be a circuit change, which was not made. The README and
-datasheet state the restriction, and signoff/pending lists warmup_restart
-and en_low_current.
+by waiting. Not fixed. A switch that pulls X to VSS while EN is low would
+be a circuit change, which was not made. The README and datasheet state the
+restriction, and signoff/pending lists warmup_restart and en_low_current.
 
 52. Preamble bits lost after a RANGE rise
 -----------------------------------------
@@ -644,3 +644,14 @@ pulse in both ranges, while a falling step does not. bbp hangs from VDD
 through the bb_amp loads, and thr follows VDD only through the averager.
 No limit covers supply rejection, so nothing is fixed. The datasheet,
 section 4, states it, and signoff/pending lists supply_step.
+
+54. Model bench time-out in a whole run
+---------------------------------------
+
+The clean-clone CI run of commit 2d9d409 stopped the model bench at tt
+after its 10-minute time-out, so the model rows had no value at tt and
+signoff failed; its slicer deck alone took 8.2 minutes beside the other
+benches. Run alone (``signoff sim`` of the model bench at tt), the bench
+took 6.4 minutes and met every model row, so the earlier whole runs had
+passed with little room. The time-out is now 30 minutes, as for the other
+long benches; no figure or limit changed.
