@@ -17,8 +17,8 @@ design work. Rows 39 to 45 were found in the runs of that revision. Rows
 acquisition, and rows 47 to 60 come from the review of the slicer hold by
 one reviewer who had only the specification and the plan, made before its
 design work. Row 66 was found in whole-channel transients of the top level
-on commit 6f8f08c, which were not kept as benches. The
-table below gives each finding, its severity, the fix and what covers it.
+on commit 6f8f08c, which were not kept as benches. Row 67 was found in the
+clean-clone CI run of commit 2d9d409. The table below gives each finding, its severity, the fix and what covers it.
 The figures in the failing-case column of rows 1 to 10 are the review's
 hand calculations. All other figures come from the bench runs named beside
 them, made with ``signoff sim`` on 2026-12-24 and 2026-12-25 with sq_det and
@@ -642,3 +642,11 @@ records of runs (doc/records.rst), cited by section number and title.
      - degrades margin
      - Documented only.
      - No bench. Listed in signoff/pending.
+   * - 67
+     - The model bench ran past its 10-minute time-out at tt in a whole
+       signoff run, so the model rows had no value there and signoff failed.
+     - blocks CI
+     - Time-out of 30 minutes, as for the other long benches (design
+       failures, note 54).
+     - Clean-clone CI run of commit 2efb3e8: the model bench at tt finished
+       in 11.7 minutes and gave every model row a value.

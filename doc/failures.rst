@@ -651,7 +651,9 @@ section 4, states it, and signoff/pending lists supply_step.
 The clean-clone CI run of commit 2d9d409 stopped the model bench at tt
 after its 10-minute time-out, so the model rows had no value at tt and
 signoff failed; its slicer deck alone took 8.2 minutes beside the other
-benches. Run alone (``signoff sim`` of the model bench at tt), the bench
-took 6.4 minutes and met every model row, so the earlier whole runs had
-passed with little room. The time-out is now 30 minutes, as for the other
-long benches; no figure or limit changed.
+benches. Run alone (``signoff sim`` of the model bench at tt, sq_det and
+bb_amp extracted, the other blocks as schematic), the bench took 6.4
+minutes and met every model row, so the earlier whole runs had passed with
+little room. The time-out is now 30 minutes, as for the other long
+benches; no figure or limit changed. In the clean-clone CI run of commit
+2efb3e8 the bench took 11.7 minutes at tt and gave every model row a value.
